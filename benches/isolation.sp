@@ -1,0 +1,19 @@
+* VREF against the test pin in normal mode
+.param tccode=4 ocode=8 rdrv=1k
+.include spice/keiro_vref.spice
+VDD vdd 0 {vdd}
+.include benches/normal_pins.inc
+.nodeset v(xdut.vg)={vdd-1.2} v(xdut.va)=0.7 v(xdut.vt)=0.7
++ v(xdut.run)={vdd} v(xdut.xstart.hold)=0
+.option itl1=500 itl2=500
+
+.dc VTS 0 {vdd} 0.02
+
+.control
+run
+let dvref_uv = (vecmax(v(vref)) - vecmin(v(vref)))*1e6
+let vref_mv = mean(v(vref))*1000
+echo "dvref_uv = $&dvref_uv"
+echo "vref_mv = $&vref_mv"
+.endc
+.end

@@ -1,0 +1,37 @@
+* VREF drift from -30 C to 100 C
+.param tccode=4 ocode=8 rdrv=1k
+.include spice/keiro_vref.spice
+VDD vdd 0 {vdd}
+.include benches/normal_pins.inc
+.nodeset v(xdut.vg)={vdd-1.2} v(xdut.va)=0.7 v(xdut.vt)=0.7
++ v(xdut.run)={vdd} v(xdut.xstart.hold)=0
+.option itl1=500 itl2=500
+
+.control
+save v(vref) @m.xdut.xcore.xm1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xm3.msky130_fd_pr__pfet_01v8[id]
+dc temp -30 100 5
+wrdata tempco.dat v(vref)
+let vmax = vecmax(v(vref))
+let vmin = vecmin(v(vref))
+let vavg = mean(v(vref))
+let box_ppm = (vmax - vmin)/vavg/130*1e6
+let vref_cold_mv = v(vref)[0]*1000
+let vref_hot_mv = v(vref)[length(v(vref))-1]*1000
+let vref_max_mv = vmax*1000
+let vref_min_mv = vmin*1000
+echo "box_ppm = $&box_ppm"
+echo "vref_cold_mv = $&vref_cold_mv"
+echo "vref_hot_mv = $&vref_hot_mv"
+echo "vref_max_mv = $&vref_max_mv"
+echo "vref_min_mv = $&vref_min_mv"
+
+* mirror ratio I(M3)/I(M1) against temperature
+let ratio = @m.xdut.xcore.xm3.msky130_fd_pr__pfet_01v8[id]/@m.xdut.xcore.xm1.msky130_fd_pr__pfet_01v8[id]
+let mirror_ratio_cold = ratio[0]
+let mirror_ratio_hot = ratio[length(ratio)-1]
+let mirror_drift_ppm = (vecmax(ratio) - vecmin(ratio))/mean(ratio)*1e6
+echo "mirror_ratio_cold = $&mirror_ratio_cold"
+echo "mirror_ratio_hot = $&mirror_ratio_hot"
+echo "mirror_drift_ppm = $&mirror_drift_ppm"
+.endc
+.end

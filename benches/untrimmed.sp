@@ -1,0 +1,15 @@
+* Untrimmed VREF at the middle code
+.param tccode=4 ocode=8 rdrv=1k
+.include spice/keiro_vref.spice
+VDD vdd 0 {vdd}
+.include benches/normal_pins.inc
+.nodeset v(xdut.vg)={vdd-1.2} v(xdut.va)=0.7 v(xdut.vt)=0.7
++ v(xdut.run)={vdd} v(xdut.xstart.hold)=0
+
+.control
+op
+let vref_mv = v(vref)*1000
+echo "vref_mv = $&vref_mv"
+echo "vg_v = $&v(xdut.vg)"
+.endc
+.end

@@ -1,0 +1,130 @@
+Design review
+=============
+
+The plan of keiro-vref was reviewed against the specification before the first circuit was
+built, by working concrete cases through it by hand. The findings are R1 to R12. A second reading
+of the plan and the specification added S1 to S3. This table keeps, for each finding, the case
+that fails, its severity, the fix, and the test or run that covers it. Runs named
+``signoff sim ... BENCH`` are benches of ``signoff/keiro_vref.toml`` and also run in CI, unless the
+entry says otherwise. Make targets that do not gate CI record their results in
+``doc/review-runs.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 10 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - A start-up that lets go below half the working current parks the core near VREF = 0.3 V
+       in mismatch draws whose op-amp offset has the wrong sign, worst at ss_cold and ff_hot.
+     - blocks startup, vref_trimmed
+     - bgr_startup holds until va passes the VBE of four dummy pnps at 1/40 of Q1's density, and
+       while it holds it turns the op-amp's second stage off and pulls vg down, so the op-amp
+       always takes over from above the working point. Release is judged by the sign margin of
+       va - vt (S3).
+     - Rows ``startup_mismatch`` (10 us ramp, 16 samples at ss_cold and ff_hot),
+       ``startup_slow_ramp`` (1 ms ramp), ``startup_dip`` (1.6 V to 1.0 V to 1.6 V) and
+       ``startup_release_margin``; ``benches/release.sp`` is the DC run of va - vt against forced
+       branch current at each corner.
+   * - R2
+     - A core stuck at 0.3 V, or a bias block that never starts, passes a settling-time row that
+       measures against its own end value.
+     - risks startup, ibias_startup
+     - The startup bench prints nothing unless VREF ends within 45 mV of the code's nominal level
+       and the bias current (v(nres) over 52 kOhm) within 40 % of 1 uA. Every deck's log is
+       checked for a transient operating point.
+     - Fault ``tests/faults/startup_run_on_vss.patch`` must fail row ``startup`` at every corner.
+       A fault on the bias block's own start-up is not planted yet (pending ``fault-ibias-startup``).
+   * - R3
+     - A floor search keeps the highest code below VTEST plus offset and can end 1.08 steps off.
+     - risks function, function_tt
+     - Nearest-code search: the strobe compares VTEST with the tap half a step below the trial
+       code, selected by the fifth tree bit ``half``.
+     - ``search.target_err_lsb`` at every corner and over 16 mismatch samples (rows
+       ``function``, ``function_tt``). The logic bench with model offsets of -2 mV and +2 mV
+       waits for the model (pending ``logic-bench``).
+   * - R4
+     - A mirror sized for 0.4 % matching puts 10 pF to 25 pF on vg, and a loop compensated for
+       1.5 pF loses its phase margin.
+     - risks loop_pm, startup
+     - Mirror devices at 300 um2 each (about 8 pF on vg), Miller capacitor 7 pF, loop UGF about
+       200 kHz.
+     - Row ``loop_pm`` at every corner; ``benches/corner_op.sp`` prints vg and Vsg(M1) at every
+       corner; row ``startup`` at ss_cold.
+   * - R5
+     - At 1.6 V and -30 C the op-amp's supply sensitivity times the offset gain of 5.9 and the
+       mirror's output conductance leave DC rejection under 48 dB.
+     - blocks psrr_dc as budgeted
+     - Cascoded mirror, op-amp with A0 near 80 dB and PMOS-referred stages.
+     - Row ``psrr_dc`` at 1.6 V and -30 C at every process corner; ``benches/opamp.sp`` prints
+       A0 and the input-referred supply sensitivity.
+   * - R6
+     - An uncascoded mirror turns the 231 mV swing of M1's drain over temperature into 5.5 mV of
+       drift.
+     - risks drift_box
+     - M1 to M3 carry pfet_01v8_lvt cascodes whose gates share vg.
+     - Row ``drift_box`` at every corner with the typical TC code. The ratio I(M3)/I(M1) against
+       temperature is not printed yet: the tempco deck reads VREF only.
+   * - R7
+     - The pnp's VEB of 699 mV moves the middle code to 614 mV.
+     - minor
+     - Rout base re-centred to 94.5 kOhm with 0.5 kOhm half steps.
+     - ``search.vref_code7_mv`` and ``search.vref_code8_mv`` at tt (598.4 mV and 604.2 mV).
+   * - R8
+     - TEST_EN high through power-up leaves DONE and CODE random until START is seen.
+     - minor
+     - Datasheet rule (TEST_EN low at power-up), unused states to idle, DONE gated by the caught
+       START edge.
+     - ``benches/reset.sh`` (row ``logic_reset``) has Icarus cases with TEST_EN high from time 0;
+       ``make logic-random`` runs Verilator with random initial values over 16 seeds.
+   * - R9
+     - A target outside the trim window ends at code 0 or 15 with DONE high.
+     - minor
+     - The datasheet gives the window, and the tester procedure flags codes 0 and 15.
+     - Not yet: the model's tester procedure at 540 mV and 670 mV waits for the model (pending
+       ``model``).
+   * - R10
+     - At ss_cold the R1 tree passes 0.80 V, where plain TG halves are dead or at threshold.
+     - risks loop_pm at ss_cold
+     - Both trees use lvt TGs (nfet W/L 4/1, pfet W/L 4/0.35); both halves keep at least
+       0.107 V of overdrive at the R1 tree's top tap at ss_cold.
+     - ``benches/corner_op.sp`` prints the overdrive of each half at each tree's top tap; the
+       loop bench at ss_cold with TCTRIM 0, 4 and 7 (``make review-runs``).
+   * - R11
+     - At ss_cold, 555 mV to 645 mV common mode, a wrong input stage or a StrongARM that does
+       not regenerate keeps the old bit.
+     - risks function, vref_trimmed, search_code at ss_cold
+     - nfet_01v8_lvt preamp with resistor loads to the header supply, into an NMOS StrongARM.
+     - Rows ``comparator_decision``, ``comparator_decision_645``, ``comparator_offset`` and
+       ``comparator_off_current``; the whole-circuit search at ss_cold (row ``function``).
+   * - R12
+     - Budget slips: the replica M4 was left out of the current budget, curvature was taken as
+       1.0 mV.
+     - minor
+     - Budgets corrected. M4 was later removed (see S3).
+     - Row ``idd_normal`` at tt; row ``drift_box`` at every corner.
+   * - S1
+     - The startup bench runs only the nominal corners, where the op-amp offset has one sign, so
+       an early release can pass.
+     - risks startup
+     - Mismatch samples at both extreme corners.
+     - Row ``startup_mismatch``: 16 fixed-seed samples at ss_cold and ff_hot.
+   * - S2
+     - A START pulse shorter than a clock period is lost, and DONE stays high with the old code.
+     - risks the tester's reading of CODE
+     - START's rising edge is caught in a flop that TEST_EN resets. Its output forces DONE low at
+       once and is synchronised to launch the search.
+     - ``tests/cases/cosim_search.sp`` (``make cosim-search``) with 1 us START pulses between clock
+       edges, DONE falling 2.7 ns after START; the Icarus reset cases.
+   * - S3
+     - A release at the dummy VBE happens at 39 % to 57 % of the working current, so the plan's
+       rule of release above 70 % cannot also hold.
+     - risks startup
+     - The 70 % rule is replaced: at release, va - vt must exceed three sigma of op-amp offset
+       plus mirror error. The replica M4 that served the old rule was removed.
+     - Row ``startup_release_margin`` (at least 4 mV over 16 samples at ss_cold);
+       ``benches/release.sp`` at every corner.

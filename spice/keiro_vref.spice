@@ -1,0 +1,21 @@
+* keiro-vref macro top
+.subckt keiro_vref VDD VSS TEST_EN VTEST TCTRIM0 TCTRIM1 TCTRIM2 code0 code1 code2 code3 half cclk cmp VREF
+
+* blocks
+XIBIAS VDD VSS TEST_EN ib_op ib_su ib_cmp ibias
+XOPAMP VDD VSS vt va vg ib_op run opamp
+XCORE VDD VSS vg va vt vb VREF code0 code1 code2 code3 half TCTRIM0 TCTRIM1 TCTRIM2 bgr_core
+XSTART VDD VSS vg va ib_su run bgr_startup
+XCMP VDD VSS TEST_EN VREF VTEST cclk ib_cmp cmp comparator
+
+* estimated wire loads
+CWVG vg VSS 60f $ mirror gate bus across the core
+CWVA va VSS 20f
+CWVT vt VSS 20f
+CWVREF VREF VSS 40f $ core to comparator mux and pin
+CWIBOP ib_op VSS 15f
+CWIBSU ib_su VSS 15f
+CWIBCMP ib_cmp VSS 30f
+CWRUN run VSS 10f
+
+.ends keiro_vref

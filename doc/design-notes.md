@@ -1,0 +1,142 @@
+# Design notes
+
+Each entry is a failure met while the first whole circuit was built, with its cause and its fix.
+Figures are schematic simulations unless an entry says otherwise.
+
+## Bandgap core and start-up
+
+**DC temperature sweep jumped to a dead state.** The tempco deck's `dc temp` sweep needed gmin and
+source stepping at every point, fell back to ngspice's transient operating point near 100 C, and
+reported VREF = 469 mV there (1976 ppm/C at tt). The circuit has a second equilibrium and the sweep
+left the working one when the default 100 iterations per point ran out. The decks now allow 500
+iterations per point (`itl1`, `itl2`), and every deck's log is checked by `benches/oplog.py`, so a
+transient fallback voids the run instead of giving a figure.
+
+**First start-up relaxed at about 5 MHz.** The first bgr_startup pulled vg down with a 2 um switch
+and let go when va passed the dummy VBE. The op-amp's second stage (pfet_01v8_lvt, W = 32 um) beat the
+switch, so vg stayed near 0.55 V while the start-up held, and at release the core current was far
+above its working value. The op-amp then drove vg up at full second-stage current, the current
+collapsed, the start-up held again, and the cycle repeated. The start-up now also holds the op-amp:
+its `run` output drives a pull-up on the op-amp's first-stage output (XMH), which turns the second
+stage off, and a 10 uA current-limited pull-down takes vg low. After release the op-amp always
+approaches the working point from above, where va - vt has a firm sign.
+
+**Injection into va did not start the core.** A second try injected 0.25 uA into va (the
+inverting input) until release, as the start-up of the thesis 'Design of radiation-tolerant current
+and voltage reference circuits in a 0.18 um high-voltage CMOS technology' (Section 4.3.2) injects
+into the op-amp's negative input. At zero current va rose to only 52 mV, the nfet_01v8_lvt input pair
+stayed off, and the op-amp output settled at 1.0 V with the core dead at all three corners. The
+injection was removed in favour of the op-amp hold above.
+
+**Hold switch leakage gave 20 mV of op-amp offset at ff_hot.** The first op-amp hold switch was a
+pfet_01v8_lvt at L = 0.35 um. Off, it leaked about 240 nA into the first-stage output at 100 C,
+which the 0.5 uA branch could only balance with 20 mV of input imbalance, and VREF sat at 715 mV.
+The switch is now a pfet_01v8 at L = 1 um.
+
+**Tree switches under 0.1 V of overdrive at ss_cold.** `benches/corner_op.sp` at ss_cold showed the
+R1 tree passing 0.806 V with the nfet_01v8_lvt half at 0.076 V and the pfet_01v8_lvt half at 0.036 V
+of overdrive (W = 2 um, L = 0.5 um). The nfet half is now L = 1 um, where the kit's lvt threshold
+is lower, and the pfet half L = 0.35 um, both W = 4 um. Both halves now keep 0.107 V.
+
+**Op-amp offset above its budget.** A 16-sample mismatch run of `benches/opamp.sp` at tt gave an
+input offset sigma of 1.52 mV against the 0.8 mV budget, with the first-stage load (pfet_01v8_lvt,
+16 um2) as the main term. The load is now 64 um2 and the offset sigma 0.97 mV. The remaining term is
+the input pair (160 um2), whose enlargement would add capacitance at va and vt. The trimmed rows do
+not depend on this budget, and the untrimmed sigma is within its stretch limit.
+
+**Op-amp gain just under 80 dB.** A0 was 79 dB at tt with the output sink at L = 2 um. The sink is
+now L = 4 um (W = 32 um) and A0 is 81.5 dB at tt and ff_hot and 79.3 dB at ss_cold with the output at
+0.29 V.
+
+**Replica branch M4 removed.** The plan's M4 fed the start-up's 70 % release rule. That rule cannot
+be met together with the dummy-VBE threshold (the detector lets go at 49 % of the working current at
+tt, 57 % at ss_cold and 39 % at ff_hot, measured by `benches/release.sp`), so the release is judged
+instead by the sign margin of va - vt at the release point. M4 then had no use and was dropped,
+which saves 5.8 uA.
+
+**Supply rejection at 1 MHz was 8.4 dB.** Above the loop's 200 kHz the op-amp no longer holds
+M3's gate to the supply, and the ripple current of M3 reached the tap through the string. Three
+attempts with a MIM capacitor on the string's top node, where it filters the ripple without
+loading the taps that the search switches, measured at the `psrr` bench's corners:
+10 pF gave 22.0 dB at ss_cold; 20 pF gave 24.8 dB at ff_hot and 25.5 dB at ss_cold; 24 pF
+(110 um by 110 um) gave 25.7 dB at ff_hot and 26.1 dB at ss_cold, and was kept. The start-up then
+takes 29 us instead of 17 us at ss_cold, within its 50 us.
+
+**A DC sweep point needed ngspice's transient fallback in one mismatch sample.** The search
+bench's 16-code sweep at tt, sample 3, failed gmin and source stepping on its first point, and the
+bench rejected the run as it must. Newton started from a guess in which the start-up's comparator
+and the op-amp hold were undecided. The operating-point decks now also set the start-up released
+(`run` high, `hold` low) in their `.nodeset`. The start-up itself is still exercised from a dead
+supply by the `startup` bench and by the search's own transient.
+
+## Whole-circuit run at tt
+
+The search bench's transient at tt (`signoff sim signoff/keiro_vref.toml search --corner tt`,
+waveform in `doc/plots/search_tt.png`) was read node by node. After the supply ramp, vg settles at
+0.519 V and va at 0.704 V, and VREF reaches 557.3 mV (OTRIM 0) through the 24 pF string filter.
+When TEST_EN rises at 40 us, VREF dips for a few microseconds: the comparator's input gate, about
+5 pF of preamp pair that was held at VSS, is connected to VREF through the test mux. The dip is
+over long before START. Each code or half-step change puts a glitch of up to 40 mV on VREF, which
+settles to 0.1 mV within 0.3 us to 3.5 us, inside the 5 us before the strobe. Each strobe pulls
+VREF down by about 1 mV, 20 ns after its edge, once the decision is made. The search tries codes
+8, 4, 6 and 7 with taps of 601.3 mV, 577.8 mV, 589.6 mV and 595.4 mV, cmp reads 1, 0, 0 and 0,
+and DONE rises at 175 us on code 7. VREF at the end equals the sweep's code 7 within 1 uV. vg and va
+stay within 0.25 mV through the search.
+
+The operating points of the blocks at every corner are printed by `benches/corner_op.sp` (core,
+mirror and trees), `benches/opamp.sp` and `benches/ibias.sp`. At ss_cold vg sits at 0.254 V,
+M1 has 1.346 V of Vsg and 0.53 V of Vsd, and the M1 cascode 0.27 V of Vsd.
+
+## Bias block
+
+**pfet_01v8 diode did not fit.** A pfet_01v8 diode needs 1.32 V at 1 uA at ss_cold, which leaves
+too little for the NMOS and the resistor in 1.6 V. The mirror is pfet_01v8_lvt (0.87 V).
+
+**The beta multiplier started by itself, so a dead start-up would pass.** The pull-up gate of the
+first start-up coupled the supply ramp into vgn. The core then started at ff_hot in about 15 us and
+at tt in about 120 us with the injector disabled. The pull-up gates now sit on VSS, a 1.8 pF MIM
+capacitor holds vgp to VDD and an off nfet_01v8_lvt bleeds vgn. With the injector disabled the block
+now stays at zero current for 300 us at every corner.
+
+**Slow start at ss_cold.** With the MIM capacitor in place, ss_cold took about 30 us, because the
+injector into vgn let go at about 50 nA. The injector now pulls vgp directly and a quarter-size sense
+device releases it later (14.2 us at ss_cold).
+
+**ib_cmp copy 6 % to 8 % high.** Its drain sat up to 1.1 V above the reference device. A cascode
+from vgp fixed it, and -4.2 % is left at ss_cold.
+
+**L over 20 um has no model.** pfet_01v8 at L = 50 um gave 'could not find a valid modelname', because
+the kit's bins end at L = 20.2 um. The pull-up is six L = 20 um devices in series.
+
+## Comparator
+
+**Decisions set by numerical error.** At ngspice's default reltol of 1e-3 the latch decided a
+9 mV input wrongly. A gentler StrongARM (weak clocked tail, tail node reset) and reltol = 1e-4 fixed
+it. Runs at reltol 2e-5 and with a 5 ns maximum step agree within 0.1 mV.
+
+**Kickback of 5.6 mV on VREF.** A strong clocked tail and unloaded 0.6 MOhm preamp outputs let the
+StrongARM kick VREF. The preamp outputs now carry 0.5 pF each and the tail is weak. A StrongARM tail
+mirrored from the bias node kicked VREF by 8 mV through the preamp tail and was replaced by its own
+weak clocked device.
+
+**SR latch flipped at the reset edge.** Trapezoidal ringing met a 0.19 V dip on the header supply.
+Gear integration and a 2 pF MIM capacitor on the header supply fixed it.
+
+**Gain 8.8 at ff_hot with 0.6 uA of bias.** The load resistors were raised from l = 900 um to
+l = 1050 um.
+
+**An operating point with TEST_EN high leaves the SR latch metastable** (70 uA to 230 uA), so every
+comparator run starts with TEST_EN low.
+
+## Search logic
+
+**The unused-state rule was lost in synthesis.** Yosys re-encoded the state register, so an unused
+code after a power-up with TEST_EN high would no longer decode to idle. The register carries
+`fsm_encoding = "none"`.
+
+**Stale first decision after power-up.** A power-up state equal to a fresh launch but with the
+strobe already high gave no strobe edge in the first compare cycle, so bit 3 took an old decision.
+A launch is now left alone only when the compare flag and the strobe are both low.
+
+**vlnggen named the library `.so`.** ngspice-45's vlnggen takes the library name from a `.v`
+source only. The Makefile renames its output to `build/cosim/trim_ctrl_cosim.so`.

@@ -1,0 +1,14 @@
+# Test inputs
+
+Every file here is written by the project. None is hand-edited unless the table says so.
+
+| file | origin |
+|---|---|
+| cosim_search.sp | hand-written deck that drives the search logic through d_cosim (`make cosim-search`) |
+| oplog_*.log | hand-written ngspice logs for `tests/test_oplog.py` |
+| search_known.sp | hand-written deck with known waveforms for the search bench's parser |
+| search_known.dat | written by `ngspice -b search_known.sp` |
+| search_known_garbled.dat, search_known_truncated.dat | copies of search_known.dat with one number garbled and with the end cut off |
+| search_tt.log, search_sweep.dat | the log and sweep of a search bench run at tt on an earlier revision of the blocks |
+| search_sweep_garbled.dat, search_sweep_short.dat | copies of search_sweep.dat with one number garbled and with points left out |
+| search_tranop.log, search_truncated.log | copies of search_tt.log with a transient-op fallback put in and with the end cut off |
