@@ -11,4 +11,5 @@ Every file here is written by the project. None is hand-edited unless the table 
 | search_known_garbled.dat, search_known_truncated.dat | copies of search_known.dat with one number garbled and with the end cut off |
 | search_tt.log, search_sweep.dat | the log and sweep of a search bench run at tt on an earlier revision of the blocks |
 | search_sweep_garbled.dat, search_sweep_short.dat | copies of search_sweep.dat with one number garbled and with points left out |
-| search_tranop.log, search_truncated.log | copies of search_tt.log with a transient-op fallback put in and with the end cut off |
+| search_tranop.log | the log of an earlier search bench run whose operating point fell back to ngspice's transient op |
+| search_truncated.log | the first 200 lines of search_tt.log |
