@@ -57,6 +57,10 @@ class Netlist:
         for _ in range(4):
             self.unit(a, b, reason)
 
+    def quarters(self, nodes, reason):
+        for a, b in zip(nodes, nodes[1:]):
+            self.quarter(a, b, reason)
+
     def tg(self, a, b, on_high, on_low):
         # nfet gate on_high, pfet gate on_low
         self.add(mos(self.name("MTN"), a, on_high, b, "VSS", NFET_LVT, 4, 1,
@@ -117,28 +121,18 @@ def build():
     n.add("* R1 string, taps 0.5 kOhm apart from 20 kOhm")
     n.series("q2e", "r1_base", R1_BASE_UNITS, "r1s", "R1 base unit")
     r1_taps = [f"r1_t{i}" for i in range(R1_TAPS - 1)] + ["vb"]
-    prev = "r1_base"
-    for q in range(R1_BASE_QUARTERS - 1):
-        node = f"r1_q{q}"
-        n.quarter(prev, node, "R1 base quarter section")
-        prev = node
-    n.quarter(prev, r1_taps[0], "R1 base quarter section")
-    for i in range(1, R1_TAPS):
-        n.quarter(r1_taps[i - 1], r1_taps[i], "R1 tap step, 2.3 % of R1")
+    base = ["r1_base"] + [f"r1_q{q}" for q in range(R1_BASE_QUARTERS - 1)] + [r1_taps[0]]
+    n.quarters(base, "R1 base quarter section")
+    n.quarters(r1_taps, "R1 tap step, 2.3 % of R1")
     n.add()
 
     # Rout string
     n.add("* Rout string, half-step taps 0.5 kOhm apart from 94.5 kOhm")
     n.series("VSS", "rout_base", ROUT_BASE_UNITS, "ros", "Rout base unit")
     rout_taps = [f"rout_t{i}" for i in range(ROUT_TAPS)]
-    prev = "rout_base"
-    for q in range(ROUT_BASE_QUARTERS - 1):
-        node = f"rout_q{q}"
-        n.quarter(prev, node, "Rout base quarter section")
-        prev = node
-    n.quarter(prev, rout_taps[0], "Rout base quarter section")
-    for i in range(1, ROUT_TAPS):
-        n.quarter(rout_taps[i - 1], rout_taps[i], "Rout half step")
+    base = ["rout_base"] + [f"rout_q{q}" for q in range(ROUT_BASE_QUARTERS - 1)] + [rout_taps[0]]
+    n.quarters(base, "Rout base quarter section")
+    n.quarters(rout_taps, "Rout half step")
     n.quarter(rout_taps[-1], "rout_top", "Rout top section")
     n.add()
 
