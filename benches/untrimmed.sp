@@ -3,8 +3,8 @@
 .include spice/keiro_vref.spice
 VDD vdd 0 {vdd}
 .include benches/normal_pins.inc
-.nodeset v(xdut.vg)={vdd-1.2} v(xdut.va)=0.7 v(xdut.vt)=0.7
-+ v(xdut.run)={vdd} v(xdut.xstart.hold)=0
+.include benches/nodeset.inc
+.option itl1=500
 
 .control
 op
