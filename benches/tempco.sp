@@ -4,7 +4,9 @@
 VDD vdd 0 {vdd}
 .include benches/normal_pins.inc
 .include benches/nodeset.inc
-.option itl1=500 itl2=500
+* Tighten reltol to 1e-5. At the configured 1e-4 each temperature's operating point may land
+* anywhere within about 60 uV, which put steps into the curve and moved the box figure by 0.3 ppm/C.
+.option itl1=500 itl2=500 reltol=1e-5
 
 .control
 save v(vref) @m.xdut.xcore.xm1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xm3.msky130_fd_pr__pfet_01v8[id]

@@ -42,7 +42,7 @@ low). The worst corner is named; `doc/datasheet.md` gives every corner.
 | function_tt | search error | <= 1 LSB | 0.28 LSB (code 7, ideal 7) | tt |
 | function | search error | <= 1 LSB | 0.37 LSB | ff_hot |
 | vref_trimmed | VREF after the search | 588 mV to 612 mV | 597.9 mV to 602.2 mV | ss_cold, ff_hot |
-| vref_trimmed_mismatch | VREF after the search | 588 mV to 612 mV | 597.8 mV to 603.2 mV | tt, 16 samples |
+| vref_trimmed_mismatch | VREF after the search | 588 mV to 612 mV | 597.2 mV to 602.5 mV | tt, 16 samples |
 | search_code | code against ideal code | <= 1 | 0 | every corner |
 | drift_box | box drift, TCTRIM 4, OTRIM 8 | <= 75 ppm/C | 21.7 ppm/C | ss_cold |
 | psrr_dc | DC rejection at 1.6 V, -30 C | >= 48 dB | 60.9 dB | ff process |

@@ -40,7 +40,7 @@ code) ends at code 0 or code 15 with DONE high: treat those two codes as a faile
 | searched code (ideal code) | VTEST = 600 mV | 7 (7) | 7 (7) | 8 (8) | within 1 | search |
 | trim step (LSB) | mean over 16 codes | 5.87 mV | 5.86 mV | 5.84 mV | | search |
 | trim window | code 0 to code 15 | 557.3 to 645.3 mV | 556.9 to 644.8 mV | 555.4 to 643.1 mV | | search |
-| box drift | -30 C to 100 C, TCTRIM 4, OTRIM 8 | 21.2 ppm/C | 21.7 ppm/C | 19.8 ppm/C | <= 75 ppm/C | tempco |
+| box drift | -30 C to 100 C, TCTRIM 4, OTRIM 8 | 21.1 ppm/C | 21.7 ppm/C | 19.9 ppm/C | <= 75 ppm/C | tempco |
 | DC supply rejection | 1.6 V, -30 C, process of the corner | 77.2 dB | 90.1 dB | 60.9 dB | >= 48 dB | psrr |
 | supply rejection at 1 MHz | 1 pF on VREF | 25.9 dB | 26.1 dB | 25.7 dB | >= 25 dB (stretch) | psrr |
 | supply current | normal mode, after start-up | 29.3 uA | | | <= 60 uA | idd |

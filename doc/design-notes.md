@@ -69,15 +69,20 @@ and the op-amp hold were undecided. The operating-point decks now also set the s
 (`run` high, `hold` low) in their `.nodeset`. The start-up itself is still exercised from a dead
 supply by the `startup` bench and by the search's own transient.
 
-**The untrimmed operating point fell back to a transient in one mismatch draw.** In the
-clean-clone CI run, the `untrimmed` deck at tt, sample 5, failed gmin and source stepping and
-ngspice's transient fallback settled at a wrong 749 mV; `benches/oplog.py` rejected the run, so the
-stretch row had no figure. A hand run without signoff's start-up file (no `ngbehavior=hsa`)
-converged, which hid the failure while the deck was written. The starting guesses of the top-level
-decks are now one file, `benches/nodeset.inc`, that also sets vb, the bias block's two gates and the
-op-amp's first stage near their working values; sample 5 then converges directly at 619.4 mV, and
-`signoff sim signoff/keiro_vref.toml untrimmed psrr tempco isolation corner_op` gave the same
-figures as before for the other rows.
+**The untrimmed operating point fell back to a transient in one mismatch draw.** In a
+clean-clone CI run, the `untrimmed` deck at tt, sample 5, failed gmin and source stepping, and
+ngspice's transient fallback settled at a wrong 749 mV. `benches/oplog.py` rejected the run, so the
+stretch row had no figure. The same deck run without signoff's start-up file (no
+`ngbehavior=hsa`) converges, at 596.4 mV instead of 619.4 mV, so a run outside signoff does not
+show the failure. The top-level decks now take their starting guesses from one file,
+`benches/nodeset.inc`, which also sets vb, the bias block's two gates and the op-amp's first stage
+near their working values. Sample 5 then converges directly at 619.4 mV, and the other rows of
+`signoff sim signoff/keiro_vref.toml untrimmed psrr tempco isolation corner_op` kept their figures.
+
+**Steps in the tempco curve.** At reltol 1e-4 the operating point at each temperature may land
+anywhere within about 60 uV, which showed as steps of up to 60 uV in the VREF curve and moved the
+box figure at tt from 21.06 ppm/C to 21.36 ppm/C. The tempco deck runs at reltol 1e-5, and the
+curve is smooth at every corner.
 
 ## Whole-circuit run at tt
 

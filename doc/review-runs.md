@@ -30,8 +30,8 @@ own direction signal va - vt at that point. Command: `signoff sim signoff/keiro_
 | ff_hot | 2.61 uA | 6.67 uA | 39 % | 27.9 mV | 41.8 mV |
 
 The op-amp's input offset sigma is 0.97 mV at tt (row `opamp_offset`), so three sigma is 2.9 mV,
-well inside the smallest margin. The 16-sample run of row `startup_release_margin` at ss_cold gave
-12.0 mV to 18.3 mV.
+well inside the smallest margin. The 16-sample run of row `startup_release_margin` at ss_cold, in
+`signoff run signoff/keiro_vref.toml`, gave 10.7 mV (sample 13) to 17.9 mV.
 
 ## Comparator mismatch at ss_cold
 
