@@ -10,12 +10,12 @@ XCMP VDD VSS TEST_EN VREF VTEST cclk ib_cmp cmp comparator
 
 * estimated wire loads
 CWVG vg VSS 60f $ mirror gate bus across the core
-CWVA va VSS 20f
-CWVT vt VSS 20f
+CWVA va VSS 20f $ about 200 um of route, core to op-amp input
+CWVT vt VSS 20f $ about 200 um of route, TC tree to op-amp input
 CWVREF VREF VSS 40f $ core to comparator mux and pin
-CWIBOP ib_op VSS 15f
-CWIBSU ib_su VSS 15f
-CWIBCMP ib_cmp VSS 30f
-CWRUN run VSS 10f
+CWIBOP ib_op VSS 15f $ about 150 um of route, bias block to op-amp
+CWIBSU ib_su VSS 15f $ about 150 um of route, bias block to start-up
+CWIBCMP ib_cmp VSS 30f $ about 300 um of route, bias block to comparator
+CWRUN run VSS 10f $ about 100 um of route, start-up to op-amp hold
 
 .ends keiro_vref
