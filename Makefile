@@ -19,19 +19,10 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/keiro_vref.toml
 PYTHON  ?= python3
 
-.PHONY: all cosim core-netlist cosim-search logic-random logic-sweep test check search-tt \
+.PHONY: all cosim cosim-search logic-random logic-sweep test check search-tt \
         review-runs clean
 
-all: cosim core-netlist
-
-# Check the generated core netlist against its generator
-core-netlist: build/bgr_core.spice
-	cmp build/bgr_core.spice spice/bgr_core.spice || \
-	    { echo "spice/bgr_core.spice differs from scripts/gen_bgr_core.py; run: $(PYTHON) scripts/gen_bgr_core.py spice/bgr_core.spice"; exit 1; }
-
-build/bgr_core.spice: scripts/gen_bgr_core.py
-	mkdir -p build
-	$(PYTHON) scripts/gen_bgr_core.py $@
+all: cosim
 
 # Unit tests of the project's own scripts
 test:
@@ -103,4 +94,4 @@ logic-sweep: $(RANDOM_DIR)/reset_tb
 	grep -q '^reset_tb result: .* 0 failed$$' $(RANDOM_DIR)/sweep.log
 
 clean:
-	rm -rf $(COSIM_DIR) $(RANDOM_DIR) build/reset build/bgr_core.spice
+	rm -rf $(COSIM_DIR) $(RANDOM_DIR) build/reset

@@ -7,7 +7,10 @@ Xen_p en_b TEST_EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=
 
 * supply header
 Xhead vsw en_b VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ under 4 mV drop in test mode
-Xvsw_cap vsw VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF supplies the StrongARM reset charge, dip under 0.1 V
+Xvsw_cap1 vsw VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ four 16 um plates, 2 pF, supply the StrongARM reset charge, dip under 0.1 V
+Xvsw_cap2 vsw VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+Xvsw_cap3 vsw VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+Xvsw_cap4 vsw VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 Xvsw_pd vsw en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the switched supply at VSS when off
 
 * input mux
@@ -28,8 +31,22 @@ Xpa_ref pre_ref in_ref tail VSS sky130_fd_pr__nfet_01v8_lvt w=300 l=2 ad=87 as=8
 Xpa_test pre_test in_test tail VSS sky130_fd_pr__nfet_01v8_lvt w=300 l=2 ad=87 as=87 pd=600.58 ps=600.58 $ matched to the VREF side
 Xpa_tail1 tail nbias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ weak inversion, saturated with the 0.15 V left at ss_cold and 555 mV
 Xpa_tail2 tail nbias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ second unit, 2 uA tail
-Xpa_rref vsw pre_ref VSS sky130_fd_pr__res_high_po w=0.5 l=1050 $ 0.7 MOhm, gain 10 at ff_hot even with a 0.6 uA bias
-Xpa_rtest vsw pre_test VSS sky130_fd_pr__res_high_po w=0.5 l=1050 $ matched load
+Xpa_rref1 vsw rref1 VSS sky130_fd_pr__res_high_po w=0.35 l=87.2 $ 0.7 MOhm in eight kit-width segments, gain 10 at ff_hot even with a 0.6 uA bias
+Xpa_rref2 rref1 rref2 VSS sky130_fd_pr__res_high_po w=0.35 l=87.2
+Xpa_rref3 rref2 rref3 VSS sky130_fd_pr__res_high_po w=0.35 l=87.2
+Xpa_rref4 rref3 rref4 VSS sky130_fd_pr__res_high_po w=0.35 l=87.2
+Xpa_rref5 rref4 rref5 VSS sky130_fd_pr__res_high_po w=0.35 l=87.2
+Xpa_rref6 rref5 rref6 VSS sky130_fd_pr__res_high_po w=0.35 l=87.2
+Xpa_rref7 rref6 rref7 VSS sky130_fd_pr__res_high_po w=0.35 l=87.2
+Xpa_rref8 rref7 pre_ref VSS sky130_fd_pr__res_high_po w=0.35 l=87.2
+Xpa_rtest1 vsw rtest1 VSS sky130_fd_pr__res_high_po w=0.35 l=87.2 $ matched load
+Xpa_rtest2 rtest1 rtest2 VSS sky130_fd_pr__res_high_po w=0.35 l=87.2
+Xpa_rtest3 rtest2 rtest3 VSS sky130_fd_pr__res_high_po w=0.35 l=87.2
+Xpa_rtest4 rtest3 rtest4 VSS sky130_fd_pr__res_high_po w=0.35 l=87.2
+Xpa_rtest5 rtest4 rtest5 VSS sky130_fd_pr__res_high_po w=0.35 l=87.2
+Xpa_rtest6 rtest5 rtest6 VSS sky130_fd_pr__res_high_po w=0.35 l=87.2
+Xpa_rtest7 rtest6 rtest7 VSS sky130_fd_pr__res_high_po w=0.35 l=87.2
+Xpa_rtest8 rtest7 pre_test VSS sky130_fd_pr__res_high_po w=0.35 l=87.2
 Xpa_cref pre_ref VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF holds pre_ref against StrongARM kickback
 Xpa_ctest pre_test VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ matched to pre_ref
 

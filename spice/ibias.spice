@@ -13,10 +13,10 @@ Xmn2c vgp vgn nres VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 p
 Xmn2d vgp vgn nres VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit of the x4 device
 
 * source resistor, 52 kOhm
-Xrs1 nres rs1 VSS sky130_fd_pr__res_high_po w=1 l=39 $ n VT ln 4 over 52 kOhm gives 0.95 uA at tt
-Xrs2 rs1 rs2 VSS sky130_fd_pr__res_high_po w=1 l=39 $ quarter of the string
-Xrs3 rs2 rs3 VSS sky130_fd_pr__res_high_po w=1 l=39 $ quarter of the string
-Xrs4 rs3 VSS VSS sky130_fd_pr__res_high_po w=1 l=39 $ quarter of the string
+Xrs1 nres rs1 VSS sky130_fd_pr__res_high_po w=1.41 l=55.4 $ n VT ln 4 over 52 kOhm gives 0.95 uA at tt, kit width 1.41 um
+Xrs2 rs1 rs2 VSS sky130_fd_pr__res_high_po w=1.41 l=55.4 $ quarter of the string
+Xrs3 rs2 rs3 VSS sky130_fd_pr__res_high_po w=1.41 l=55.4 $ quarter of the string
+Xrs4 rs3 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=55.4 $ quarter of the string
 
 * outputs
 Xmop ib_op vgp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of Xmp2

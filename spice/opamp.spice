@@ -21,7 +21,10 @@ XM5 out n1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=8 ad=18.56 as=18.56 pd=128
 XM6 out ib VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 4 uA sink, L 4 for output resistance, pulls vg to 0.2 V
 
 * Miller compensation
-XRZ out nz VSS sky130_fd_pr__res_high_po w=1 l=20 $ about 7 kOhm, zero moved to the left half plane
-XCC nz n1 sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7 pF sets loop UGF near 300 kHz
+XRZ out nz VSS sky130_fd_pr__res_high_po w=1.41 l=28.7 $ about 6.9 kOhm, zero moved to the left half plane, kit width 1.41 um
+XCC1 nz n1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ four 30 um plates, 7 pF, set the loop UGF near 300 kHz
+XCC2 nz n1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC3 nz n1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC4 nz n1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 .ends opamp

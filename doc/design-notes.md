@@ -155,3 +155,27 @@ A launch is now left alone only when the compare flag and the strobe are both lo
 
 **vlnggen named the library `.so`.** ngspice-45's vlnggen takes the library name from a `.v`
 source only. The Makefile renames its output to `build/cosim/trim_ctrl_cosim.so`.
+
+## Passives at kit sizes and the hand-written core
+
+**The core netlist could not be drawn as written.** Every resistor was w = 1 um, the preamp loads
+w = 0.5 um, and three MIM capacitors were single plates of 32 um to 110 um. Magic's generators
+draw res_high_po only at 0.35, 0.69, 1.41, 2.85 and 5.73 um and MIM plates up to 30 um, so netgen
+could never match such a layout. Every resistor is now at a kit width with the l that Magic
+extracts, and every large MIM is written as the plates that are drawn. The string unit is
+w = 1.41 um, l = 7.5 um (2.01 kOhm at tt against 2.01 kOhm before, so the currents stay put), and
+its area is twice the old unit's, which halves its body mismatch variance. A one-resistor layout
+from `magic::gencell sky130::sky130_fd_pr__res_high_po_1p41` at l = 7.5 um extracted through
+`signoff extract` as W = 1.41, L = 7.5. The preamp loads are eight w = 0.35 um, l = 87.2 um
+segments each (703 kOhm), the bias resistor four w = 1.41 um, l = 55.4 um segments, the
+op-amp's zero resistor w = 1.41 um, l = 28.7 um, the Miller capacitor four 30 um plates, the
+comparator's supply capacitor four 16 um plates and the string-top filter 16 plates of 27.5 um.
+
+**The core netlist was generated.** `spice/bgr_core.spice` had been written by a script as 666
+flat lines. It is now hand-written with small subcircuits (string unit, five units, quarter
+section, transmission gate, tree level, bit buffer). Before the passives changed, netgen with the
+kit's setup file compared the flattened hand-written core against the script's last output, both
+with the old unit (w = 1 um, l = 5 um) and with the filter written as the same 16 plates:
+236 devices and 111 nets after series and parallel merging, "Circuits match uniquely". The
+`$` comments were stripped from both files first, because netgen reads them as tokens. The script
+and its make target were then removed.
