@@ -20,7 +20,7 @@ CONFIG  := signoff/keiro_vref.toml
 PYTHON  ?= python3
 
 .PHONY: all cosim cosim-search logic-random logic-sweep test check search-tt \
-        review-runs clean
+        review-runs layout clean
 
 all: cosim
 
@@ -39,6 +39,12 @@ search-tt: cosim
 # Review runs that do not gate CI (results in doc/review-runs.md)
 review-runs: cosim
 	./scripts/review_runs.sh
+
+# Draw the bandgap core into build/layout/bgr_core.gds
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	    layout/bgr_core.tcl
+	test -f build/layout/bgr_core.gds
 
 # Build the d_cosim library
 # vlnggen names its library after a .v source only. With .sv sources ngspice-45
@@ -94,4 +100,4 @@ logic-sweep: $(RANDOM_DIR)/reset_tb
 	grep -q '^reset_tb result: .* 0 failed$$' $(RANDOM_DIR)/sweep.log
 
 clean:
-	rm -rf $(COSIM_DIR) $(RANDOM_DIR) build/reset
+	rm -rf $(COSIM_DIR) $(RANDOM_DIR) build/reset build/layout

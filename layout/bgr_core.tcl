@@ -1,17 +1,19 @@
 # Bandgap core layout
 
-# Start an empty top cell
+set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+file mkdir $out_dir
 drc off
 snap internal
+cd $out_dir
 load bgr_core
 set vias {}
+set pins {}
 
-# Round to the 5 nm grid
+# Drawing primitives, in microns on the 5 nm grid
 proc snapped {value} {
     return [format %.3f [expr {round($value * 200.0) / 200.0}]]
 }
 
-# Set the cursor box in microns
 proc at {x1 y1 x2 y2} {
     if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
     if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
@@ -23,7 +25,6 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Wires given by their centre line and width
 proc hwire {layer y x1 x2 {width 0.3}} {
     set half [expr {$width / 2.0}]
     if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
@@ -36,13 +37,14 @@ proc vwire {layer x y1 y2 {width 0.3}} {
     rect $layer [expr {$x - $half}] [expr {$y1 - $half}] [expr {$x + $half}] [expr {$y2 + $half}]
 }
 
-# Contacts get their landing pads now and their cuts at the end, after every wire
+# Contacts get their landing pads at once and their cuts after every wire.
+# Magic keeps one contact type per plane, so vias are never stacked.
 proc contact {kind x y} {
     switch $kind {
-        mcon { set pads {locali metal1}; set pad 0.185 }
-        via1 { set pads {metal1 metal2}; set pad 0.2 }
-        via2 { set pads {metal2 metal3}; set pad 0.25 }
-        via3 { set pads {metal3 metal4}; set pad 0.3 }
+        mcon { set pads {metal1}; set pad 0.145 }
+        via1 { set pads {metal1 metal2}; set pad 0.16 }
+        via2 { set pads {metal2 metal3}; set pad 0.2 }
+        via3 { set pads {metal3 metal4}; set pad 0.25 }
     }
     foreach layer $pads {
         rect $layer [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
@@ -59,113 +61,23 @@ proc cut_contacts {} {
     }
 }
 
-# Place a kit device with its generator; the box corner sets its origin
-proc device {cell name x y args} {
-    at $x $y $x $y
+# Metal 3 down to metal 1 at a point, cuts side by side in y
+proc drop31 {x y {step 0.35}} {
+    contact via2 $x [expr {$y + $step}]
+    contact via1 $x [expr {$y - $step}]
+    vwire metal2 $x [expr {$y - $step}] [expr {$y + $step}] 0.4
+}
+
+# Kit device whose origin lands at (x, y); half is the half size of its fixed box
+proc device {cell name x y half args} {
+    lassign $half hx hy
+    at [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x - $hx}] [expr {$y - $hy}]
     magic::gencell sky130::$cell $name {*}$args
 }
 
-# Label a port on a metal shape that reaches the block edge
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    at $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
-
-
-# ---------------------------------------------------------------------------
-# Resistor array: four rows of one res_high_po unit (w 1.41, l 7.5), 134 columns
-# ---------------------------------------------------------------------------
-
-set pitch 1.89
-set columns 134
-array set rowy {T 52.0 C 68.0 B 84.0 A 100.0}
-set rail_left -1.2
-set rail_right 253.9
-
-proc colx {c} { return [expr {$c * $::pitch}] }
-proc padx {c} { return [expr {$c * $::pitch + 0.705}] }
-proc pady {row side} {
-    if {$side eq "bottom"} { return [expr {$::rowy($row) + 1.08}] }
-    return [expr {$::rowy($row) + 10.58}]
-}
-proc padspan {row side} {
-    set y $::rowy($row)
-    if {$side eq "bottom"} { return [list [expr {$y + 0.03}] [expr {$y + 2.135}]] }
-    return [list [expr {$y + 9.525}] [expr {$y + 11.63}]]
-}
-proc opposite {side} { if {$side eq "top"} { return bottom } ; return top }
-
-# Join the head pads of columns c1..c2 on one side
-proc strip {row side c1 c2} {
-    lassign [padspan $row $side] y1 y2
-    if {$c1 > $c2} { lassign [list $c2 $c1] c1 c2 }
-    rect metal1 [expr {[colx $c1] + 0.05}] $y1 [expr {[colx $c2] + 1.36}] $y2
-}
-
-# Bridge two units of a series chain: next to each other, over one unit in
-# metal 1 outside the heads, or over one unit in metal 2 on the heads
-proc bridge {style row side c1 c2} {
-    set y $::rowy($row)
-    switch $style {
-        adjacent { strip $row $side $c1 $c2 }
-        outer {
-            if {$side eq "bottom"} {
-                set inner [expr {$y + 0.5}]; set bar [expr {$y - 0.8}]
-            } else {
-                set inner [expr {$y + 11.1}]; set bar [expr {$y + 12.46}]
-            }
-            foreach c [list $c1 $c2] { vwire metal1 [padx $c] $inner $bar 0.4 }
-            hwire metal1 $bar [padx $c1] [padx $c2] 0.4
-        }
-        over {
-            set yp [pady $row $side]
-            contact via1 [padx $c1] $yp
-            contact via1 [padx $c2] $yp
-            hwire metal2 $yp [padx $c1] [padx $c2] 0.4
-        }
-    }
-}
-
-# Series chain through the listed columns, entered on the given side of the first
-proc chain {style row cols entry} {
-    set side [opposite $entry]
-    for {set i 0} {$i < [llength $cols] - 1} {incr i} {
-        bridge $style $row $side [lindex $cols $i] [lindex $cols [expr {$i + 1}]]
-        set side [opposite $side]
-    }
-    return $side
-}
-
-# Quarter sections of four parallel units from column first; node j of count+1
-# sits on side0 for even j
-proc sections {row first count side0} {
-    for {set j 0} {$j <= $count} {incr j} {
-        set side [expr {$j % 2 == 0 ? $side0 : [opposite $side0]}]
-        set c1 [expr {max($first, $first + 4 * ($j - 1))}]
-        set c2 [expr {min($first + 4 * $count - 1, $first + 4 * $j + 3)}]
-        strip $row $side $c1 $c2
-    }
-}
-proc section_side {j side0} { return [expr {$j % 2 == 0 ? $side0 : [opposite $side0]}] }
-
-# Short dummy units to the edge rail, both heads
-proc dummies {row c1 c2 edge {top_to {}}} {
-    set rail [expr {$edge eq "left" ? $::rail_left : $::rail_right}]
-    foreach side {top bottom} {
-        set from $c1; set to $c2
-        if {$side eq "top" && $top_to ne ""} {
-            if {$edge eq "left"} { set to $top_to } else { set from $top_to }
-        }
-        strip $row $side $from $to
-        lassign [padspan $row $side] y1 y2
-        if {$edge eq "left"} {
-            rect metal1 [expr {$rail - 0.3}] $y1 [expr {[colx $from] + 0.1}] $y2
-        } else {
-            rect metal1 [expr {[colx $to] + 1.3}] $y1 [expr {$rail + 0.3}] $y2
-        }
-    }
+# Port on a wire that the final step extends to the block edge
+proc pin {name layer side x1 y1 x2 y2} {
+    lappend ::pins [list $name $layer $side $x1 $y1 $x2 $y2]
 }
 
 proc range {a b {step 1}} {
@@ -178,392 +90,547 @@ proc range {a b {step 1}} {
     return $out
 }
 
-# Draw the four rows
+
+if {[catch {
+
+# Floorplan
+set pitch 1.89
+set columns 134
+array set rowy {T 0.0 C 14.0 B 28.0 A 42.0}
+set x_vss_left -5.89
+set x_vdd_left -4.89
+set x_vss_right 253.5
+set y_strap_vss 107.0
+set y_strap_vdd 109.0
+array set bus_y {va 103.5 vb 104.3 rout_top 105.1}
+
+# Resistor array: four rows of one res_high_po unit (w 1.41, l 7.5)
+proc colx {c} { return [expr {$c * $::pitch}] }
+proc heady {row side} {
+    return [expr {$::rowy($row) + ($side eq "top" ? 4.75 : -4.75)}]
+}
+proc opposite {side} { return [expr {$side eq "top" ? "bottom" : "top"}] }
+
+# Join the heads of columns c1..c2 on one side in metal 1
+proc strip {row side c1 c2} {
+    if {$c1 > $c2} { lassign [list $c2 $c1] c1 c2 }
+    set y [heady $row $side]
+    rect metal1 [expr {[colx $c1] - 0.655}] [expr {$y - 1.05}] [expr {[colx $c2] + 0.655}] [expr {$y + 1.05}]
+}
+
+# Series chain through the listed columns, entered on one side of the first.
+# Neighbours join in metal 1, longer hops in metal 2 on their own track.
+proc chain {row cols entry {track 0}} {
+    set side [opposite $entry]
+    for {set i 0} {$i < [llength $cols] - 1} {incr i} {
+        set c1 [lindex $cols $i]
+        set c2 [lindex $cols [expr {$i + 1}]]
+        if {abs($c2 - $c1) == 1} {
+            strip $row $side $c1 $c2
+        } else {
+            set y [expr {[heady $row $side] + ($track ? 0.5 : -0.5)}]
+            contact via1 [colx $c1] $y
+            contact via1 [colx $c2] $y
+            hwire metal2 $y [colx $c1] [colx $c2] 0.32
+        }
+        set side [opposite $side]
+    }
+    return $side
+}
+
+# Quarter sections of four parallel units from column first.
+# Node j spans sections j-1 and j, on side0 for even j.
+proc section_side {j side0} { return [expr {$j % 2 == 0 ? $side0 : [opposite $side0]}] }
+proc sections {row first count side0} {
+    for {set j 0} {$j <= $count} {incr j} {
+        set c1 [expr {max($first, $first + 4 * ($j - 1))}]
+        set c2 [expr {min($first + 4 * $count - 1, $first + 4 * $j + 3)}]
+        strip $row [section_side $j $side0] $c1 $c2
+    }
+}
+
+# Dummy units with both heads on the VSS rail at that end of the row
+proc dummies {row c1 c2 edge {top_from {}}} {
+    foreach side {top bottom} {
+        set from $c1
+        set to $c2
+        if {$side eq "top" && $top_from ne ""} {
+            if {$edge eq "left"} { set to $top_from } else { set from $top_from }
+        }
+        strip $row $side $from $to
+        set y [heady $row $side]
+        if {$edge eq "left"} {
+            rect metal1 [expr {$::x_vss_left - 0.5}] [expr {$y - 1.05}] [colx $from] [expr {$y + 1.05}]
+        } else {
+            rect metal1 [colx $to] [expr {$y - 1.05}] [expr {$::x_vss_right + 0.5}] [expr {$y + 1.05}]
+        }
+    }
+}
+
+# Place the four rows
+puts "bgr_core: resistor array"
 foreach row {T C B A} {
-    device sky130_fd_pr__res_high_po_1p41 res_$row 0 $rowy($row) \
+    device sky130_fd_pr__res_high_po_1p41 res_$row 0 $rowy($row) {0.705 5.83} \
         w 1.41 l 7.5 nx $columns guard 0
 }
 
-# Edge rails for the dummies
-rect metal1 [expr {$rail_left - 0.3}] [expr {$rowy(T) + 0.03}] [expr {$rail_left + 0.3}] [expr {$rowy(A) + 11.63}]
-rect metal1 [expr {$rail_right - 0.3}] 0.0 [expr {$rail_right + 0.3}] 157.63
-
-# Row T: Rout in 33 quarter sections from rout_base (col 1, bottom) to rout_top (col 132, top)
+# Row T: Rout in 33 quarter sections, rout_base at the left, rout_top at the right
 dummies T 0 0 left
 dummies T 133 133 right
 sections T 1 33 bottom
 
-# Row C: second halves of R2a (even columns) and R2b (odd columns), ending on VSS at the right
-dummies C 0 14 left
-dummies C 119 133 right 117
-chain outer C [range 16 118 2] top
-chain over C [range 15 117 2] top
-
-# Row B: first halves of R2a and R2b, entered at the right from va and vb
+# Row B: R2a (odd columns) and R2b (even columns) enter at the right from va and vb
 dummies B 0 13 left
 dummies B 120 133 right
-chain outer B [range 118 14 -2] top
-chain over B [range 119 15 -2] top
+chain B [range 119 15 -2] top 0
+chain B [range 118 14 -2] top 1
 
-# Row A: Rout base (VSS to rout_base), R1 base units and R1 quarter sections up to vb
+# Row C: both strings continue to the right and end on VSS
+dummies C 0 14 left
+dummies C 119 133 right 117
+chain C [range 15 117 2] top 0
+chain C [range 16 118 2] top 1
+
+# Row B to row C: R2a straight down in metal 2, R2b across in metal 1
+contact via1 [colx 15] [heady B bottom]
+contact via1 [colx 15] [heady C top]
+vwire metal2 [colx 15] [heady B bottom] [heady C top] 0.32
+set y_jump [expr {($rowy(B) + $rowy(C)) / 2.0}]
+vwire metal1 [colx 14] [heady B bottom] $y_jump 0.4
+hwire metal1 $y_jump [colx 14] [colx 16] 0.4
+vwire metal1 [colx 16] $y_jump [heady C top] 0.4
+
+# Row A: Rout base from VSS, R1 base from q2e and R1 quarter sections up to vb
 dummies A 0 16 left 17
 dummies A 117 133 right
-chain adjacent A [range 17 63] top
-chain adjacent A [range 64 72] bottom
-sections A 73 11 top
-strip A top 72 76
+chain A [range 17 63] top
+chain A [range 64 72] top
+strip A bottom 72 76
+sections A 73 11 bottom
 
-# Jumpers from row B down to row C at the left end
-set yb $rowy(B)
-vwire metal1 [padx 14] [expr {$yb + 0.5}] [expr {$yb - 2.25}] 0.4
-hwire metal1 [expr {$yb - 2.25}] [padx 14] [padx 16] 0.4
-vwire metal1 [padx 16] [expr {$yb - 2.25}] [expr {$rowy(C) + 11.1}] 0.4
-contact via1 [padx 15] [pady B bottom]
-contact via1 [padx 15] [pady C top]
-vwire metal2 [padx 15] [pady B bottom] [pady C top]
+# rout_base from row A down to node 0 of row T, in metal 3 over the array
+set x63 [colx 63]
+drop31 $x63 [heady A bottom]
+vwire metal3 $x63 [expr {[heady A bottom] + 0.35}] $rowy(T) 0.4
+hwire metal3 $rowy(T) [colx 2] $x63 0.4
+vwire metal3 [colx 2] $rowy(T) [expr {[heady T bottom] + 0.35}] 0.4
+drop31 [colx 2] [heady T bottom]
+
+# VSS rails at both ends of the array
+vwire metal1 $x_vss_right -92.4 $y_strap_vss 1.0
 
 
-# ---------------------------------------------------------------------------
-# Transmission gates and trees
-# ---------------------------------------------------------------------------
+# Transmission-gate trees
+# A row of gates has its junction at y0 and its input on side f (-1 above,
+# +1 below); d is the distance from y0 toward the input.
+proc ypos {y0 f d} { return [expr {$y0 - $f * $d}] }
 
-# One gate at column x: nfet (origin yn) above pfet; a on the left strips, b on the right
-proc tgate {name x yn} {
-    set nx [expr {$x - 0.57}]
-    set yp [expr {$yn - 6.31}]
-    device sky130_fd_pr__nfet_01v8_lvt ${name}_n $nx $yn w 4 l 1 nf 1 botc 0
-    device sky130_fd_pr__pfet_01v8_lvt ${name}_p $nx $yp w 4 l 0.35 nf 1 topc 0
-    rect metal1 [expr {$x - 0.115}] [expr {$yn - 1.475}] [expr {$x + 0.115}] [expr {$yn + 0.475}]
-    rect metal1 [expr {$x + 1.175}] [expr {$yn - 0.65}] [expr {$x + 1.405}] [expr {$yn + 0.475}]
-    rect metal1 [expr {$x + 0.525}] [expr {$yn - 1.475}] [expr {$x + 0.755}] [expr {$yn - 0.35}]
-    rect metal1 [expr {$x + 0.525}] [expr {$yn - 0.65}] [expr {$x + 1.405}] [expr {$yn - 0.35}]
-    contact via1 $x [expr {$yn + 2.475}]
-    contact via1 [expr {$x + 1.29}] [expr {$yn + 2.475}]
-    rect metal1 [expr {$x + 0.495}] [expr {$yn + 4.635}] [expr {$x + 0.795}] [expr {$yn + 6.1}]
-    contact via1 [expr {$x + 0.645}] [expr {$yn + 5.9}]
-    rect metal1 [expr {$x + 0.17}] [expr {$yp - 1.0}] [expr {$x + 0.47}] [expr {$yp + 0.63}]
-    rect metal1 [expr {$x - 1.27}] [expr {$yp - 1.0}] [expr {$x + 0.47}] [expr {$yp - 0.7}]
-    contact via1 [expr {$x - 1.07}] [expr {$yp - 0.85}]
-}
-
-# Terminal points of a gate at column x
-proc tg_a {x yn} { return [list $x [expr {$yn + 2.475}]] }
-proc tg_b {x yn} { return [list [expr {$x + 1.29}] [expr {$yn + 2.475}]] }
-proc tg_ng {x yn} { return [list [expr {$x + 0.645}] [expr {$yn + 5.9}]] }
-proc tg_pg {x yn} { return [list [expr {$x - 1.07}] [expr {$yn - 7.16}]] }
-
-# Drop a metal 2 line from a terminal to a metal 3 track and record the track's extent
-proc to_track {point track} {
-    upvar #0 track_y track_y track_x track_x
-    lassign $point x y
-    vwire metal2 $x $y $track_y($track)
-    contact via2 $x $track_y($track)
-    lappend track_x($track) $x
-}
-
-# Binary tree of gates: leaves at xs on row yn0, inner levels on row yn1 in
-# in-order slots; node tracks are named node_L_i, the output track out
-proc tree {prefix xs bits yn0 yn1 out} {
-    upvar #0 track_y track_y track_x track_x
-    set levels [llength $bits]
-    set nleaves [llength $xs]
-
-    # Leaf row: level 0
-    for {set k 0} {$k < $nleaves} {incr k} {
-        set x [lindex $xs $k]
-        tgate ${prefix}_0_$k $x $yn0
-        set bit [lindex $bits 0]
-        lassign [expr {$k % 2 == 0 ? {_n _b} : {_b _n}}] ng pg
-        to_track [tg_ng $x $yn0] $bit$ng/n0
-        to_track [tg_pg $x $yn0] $bit$pg/p0
-        to_track [tg_b $x $yn0] node_1_[expr {$k / 2}]
+proc tgate {name x0 y0 f} {
+    set n_c [expr {$f < 0 ? {topc 1 botc 0} : {topc 0 botc 1}}]
+    set p_c [expr {$f < 0 ? {topc 0 botc 1} : {topc 1 botc 0}}]
+    device sky130_fd_pr__nfet_01v8_lvt ${name}_n $x0 [ypos $y0 $f 3.45] {1.215 2.63} \
+        w 4 l 1 nf 1 {*}$n_c
+    device sky130_fd_pr__pfet_01v8_lvt ${name}_p $x0 [ypos $y0 $f -3.45] {0.89 2.655} \
+        w 4 l 0.35 nf 1 {*}$p_c
+    foreach sign {-1 1} {
+        set x1 [expr {$x0 + $sign * 0.76}]
+        set x2 [expr {$x0 + $sign * 0.205}]
+        rect metal1 $x1 [ypos $y0 $f -1.5] $x2 [ypos $y0 $f 1.5]
+        contact via1 [expr {$x0 + $sign * 0.55}] $y0
+        contact mcon [expr {$x0 + $sign * 0.5}] [ypos $y0 $f 6.08]
+        contact mcon [expr {$x0 + $sign * 0.3}] [ypos $y0 $f -6.105]
     }
-
-    # Inner row: slot s holds level L = 1 + trailing ones of s
-    for {set s 0} {$s < $nleaves - 1} {incr s} {
-        set level 1
-        set t $s
-        while {$t % 2 == 1} { incr level; set t [expr {$t / 2}] }
-        if {$level >= $levels} { continue }
-        set index [expr {$s >> $level}]
-        set x [lindex $xs $s]
-        tgate ${prefix}_${level}_$index $x $yn1
-        set bit [lindex $bits $level]
-        lassign [expr {$index % 2 == 0 ? {_n _b} : {_b _n}}] ng pg
-        to_track [tg_ng $x $yn1] $bit$ng/n1
-        to_track [tg_pg $x $yn1] $bit$pg/p1
-        to_track [tg_a $x $yn1] node_${level}_$index
-        if {$level == $levels - 1} {
-            to_track [tg_b $x $yn1] $out
-        } else {
-            to_track [tg_b $x $yn1] node_[expr {$level + 1}]_[expr {$index / 2}]
-        }
-    }
+    contact via1 $x0 [ypos $y0 $f 5.57]
+    contact via1 $x0 [ypos $y0 $f -5.59]
 }
 
-# Paint every recorded track between its outermost drops
-proc draw_tracks {} {
-    upvar #0 track_y track_y track_x track_x
-    foreach name [array names track_x] {
-        set xs [lsort -real $track_x($name)]
-        hwire metal3 $track_y($name) [lindex $xs 0] [lindex $xs end] 0.4
-    }
-}
+# Inverter with its nfet on the input side; gate on a metal 1 loop at x - 0.9,
+# output on the drain strip at x + 0.22
+proc inverter {name x y0 f} {
+    set n_c [expr {$f < 0 ? {topc 1 botc 0} : {topc 0 botc 1}}]
+    set p_c [expr {$f < 0 ? {topc 0 botc 1} : {topc 1 botc 0}}]
+    device sky130_fd_pr__nfet_01v8 ${name}_n $x [ypos $y0 $f 5.24] {0.79 0.84} \
+        w 0.42 l 0.15 nf 1 {*}$n_c
+    device sky130_fd_pr__pfet_01v8 ${name}_p $x [ypos $y0 $f -5.03] {0.79 1.075} \
+        w 0.84 l 0.15 nf 1 {*}$p_c
 
-# Body rails of a gate row in local interconnect, merged with the guard rings
-proc tree_rails {x1 x2 yn} {
-    set yp [expr {$yn - 6.31}]
-    rect locali $x1 [expr {$yn + 5.175}] $x2 [expr {$yn + 5.6}]
-    rect locali $x1 [expr {$yp - 0.5}] $x2 [expr {$yp + 0.085}]
-}
+    # Gates joined around the source side
+    rect metal1 [expr {$x - 1.05}] [ypos $y0 $f 5.455] [expr {$x + 0.145}] [ypos $y0 $f 5.685]
+    rect metal1 [expr {$x - 1.05}] [ypos $y0 $f -5.705] [expr {$x + 0.145}] [ypos $y0 $f -5.475]
+    rect metal1 [expr {$x - 1.05}] [ypos $y0 $f -5.705] [expr {$x - 0.75}] [ypos $y0 $f 5.685]
 
-# Bit buffer: two inverters stacked, each nfet left of pfet; VSS on the left
-# strip, VDD on the right strip, bit_n then bit_b
-proc inverter {name bx by} {
-    device sky130_fd_pr__nfet_01v8 ${name}_n $bx $by w 0.42 l 0.15 nf 1
-    device sky130_fd_pr__pfet_01v8 ${name}_p [expr {$bx + 2.58}] $by w 0.84 l 0.15 nf 1
-    set ym [expr {$by + 1.0}]
-    # Source of the nfet to the VSS line, tying its ring
-    rect metal1 [expr {$bx - 0.95}] [expr {$ym - 0.15}] [expr {$bx + 0.685}] [expr {$ym + 0.15}]
-    contact mcon $bx $ym
     # Drains joined
-    rect metal1 [expr {$bx + 0.895}] [expr {$ym - 0.15}] [expr {$bx + 3.265}] [expr {$ym + 0.15}]
-    # Source of the pfet to the VDD line, tying its ring
-    rect metal1 [expr {$bx + 3.475}] [expr {$ym - 0.15}] [expr {$bx + 4.95}] [expr {$ym + 0.15}]
-    contact mcon [expr {$bx + 4.16}] $ym
-    # Gates joined above both devices
-    rect metal1 [expr {$bx + 0.645}] [expr {$by + 1.365}] [expr {$bx + 0.935}] [expr {$by + 3.2}]
-    rect metal1 [expr {$bx + 3.225}] [expr {$by + 1.875}] [expr {$bx + 3.515}] [expr {$by + 3.2}]
-    rect metal1 [expr {$bx + 0.645}] [expr {$by + 2.9}] [expr {$bx + 3.515}] [expr {$by + 3.2}]
+    rect metal1 [expr {$x + 0.105}] [ypos $y0 $f -4.6] [expr {$x + 0.335}] [ypos $y0 $f 5.0]
+
+    # Sources to their rings in local interconnect
+    rect locali [expr {$x - 0.875}] [ypos $y0 $f 5.0] [expr {$x - 0.135}] [ypos $y0 $f 5.17]
+    rect locali [expr {$x - 0.875}] [ypos $y0 $f -5.0] [expr {$x - 0.135}] [ypos $y0 $f -4.7]
+    contact mcon $x [ypos $y0 $f 6.08]
+    contact mcon $x [ypos $y0 $f -6.105]
 }
 
-# A bit buffer at (bx, by); returns the input point and both output rows
-proc buffer {name bx by} {
-    inverter ${name}_1 $bx $by
-    inverter ${name}_2 $bx [expr {$by + 3.0}]
-    # First output up to the second input, with a metal 3 drop for bit_n
-    contact via1 [expr {$bx + 2.0}] [expr {$by + 1.0}]
-    vwire metal2 [expr {$bx + 2.0}] [expr {$by + 1.0}] [expr {$by + 6.05}]
-    contact via1 [expr {$bx + 2.0}] [expr {$by + 6.05}]
-    contact via2 [expr {$bx + 2.0}] [expr {$by + 2.0}]
-    # Second output for bit_b
-    contact via1 [expr {$bx + 2.6}] [expr {$by + 4.0}]
-    vwire metal2 [expr {$bx + 2.6}] [expr {$by + 4.0}] [expr {$by + 4.9}]
-    contact via2 [expr {$bx + 2.6}] [expr {$by + 4.9}]
-    # Input
-    contact via1 [expr {$bx + 1.0}] [expr {$by + 3.05}]
-    return [list [list [expr {$bx + 1.0}] [expr {$by + 3.05}]] \
-                 [list [expr {$bx + 2.0}] [expr {$by + 2.0}]] \
-                 [list [expr {$bx + 2.6}] [expr {$by + 4.9}]]]
-}
+# Supply rails, select tracks and the bit buffer of one tree row.
+# Left of x_ref: VSS (m1) and VDD (m2) lines, the two inverters, sel_b and sel_n lines.
+proc tree_row {y0 f x_ref x_right bit} {
+    set x_sn [expr {$x_ref - 3.0}]
+    set x_sb [expr {$x_ref - 3.8}]
+    set x_inv2 [expr {$x_ref - 6.8}]
+    set x_inv1 [expr {$x_ref - 10.3}]
+    set x_vdd [expr {$x_ref - 13.0}]
+    set x_vss [expr {$x_ref - 14.0}]
 
-# Power lines of a buffer column
-proc buffer_power {bx y1 y2} {
-    vwire metal1 [expr {$bx - 0.8}] $y1 $y2 0.4
-    vwire metal1 [expr {$bx + 4.8}] $y1 $y2 0.4
-}
+    # Body rails
+    set y [ypos $y0 $f 6.115]
+    rect metal1 [expr {$x_vss - 0.5}] [expr {$y - 0.185}] $x_right [expr {$y + 0.185}]
+    set y [ypos $y0 $f -6.145]
+    rect metal1 [expr {$x_vdd - 0.25}] [expr {$y - 0.185}] $x_right [expr {$y + 0.185}]
+    contact via1 $x_vdd $y
 
-# Buffer output to its signal line, in metal 3
-proc feed {point x_signal track} {
-    upvar #0 track_x track_x
-    lassign $point x y
-    hwire metal3 $y $x $x_signal 0.4
-    contact via2 $x_signal $y
-}
-
-# Vertical signal line of one bit polarity through its tracks
-proc signal_line {x tracks} {
-    upvar #0 track_y track_y track_x track_x
-    set ys {}
-    foreach track $tracks {
-        lappend ys $track_y($track)
-        contact via2 $x $track_y($track)
-        lappend track_x($track) $x
+    # Select lines join the nfet and pfet tracks of each polarity
+    foreach x [list $x_sn $x_sb] d1 {7.8 7.0} d2 {-7.0 -7.8} {
+        contact via2 $x [ypos $y0 $f $d1]
+        contact via2 $x [ypos $y0 $f $d2]
+        vwire metal2 $x [ypos $y0 $f $d1] [ypos $y0 $f $d2] 0.4
     }
-    set ys [lsort -real $ys]
-    vwire metal2 $x [lindex $ys 0] [lindex $ys end]
-    return [list [lindex $ys 0] [lindex $ys end]]
-}
+    foreach d {7.8 -7.0} { hwire metal3 [ypos $y0 $f $d] $x_sn $x_right 0.3 }
+    foreach d {7.0 -7.8} { hwire metal3 [ypos $y0 $f $d] $x_sb $x_right 0.3 }
 
-
-# ---------------------------------------------------------------------------
-# Output tree below row T: 32 leaves on the Rout taps, five bits, out to vref
-# ---------------------------------------------------------------------------
-
-set out_bits {half code0 code1 code2 code3}
-set yn0 43.0
-set yn1 20.1
-set leaf_x {}
-for {set k 0} {$k < 32} {incr k} { lappend leaf_x [padx [expr {4 * $k + 4}]] }
-
-# Track heights
-set track_y(half_n/n0) 50.5
-set track_y(half_b/n0) 49.7
-set track_y(half_b/p0) 35.09
-set track_y(half_n/p0) 34.29
-set y 32.29
-foreach bit {code0 code1 code2 code3} {
-    foreach pol {_n _b} { set track_y($bit$pol/n1) $y; set y [expr {$y - 0.8}] }
-}
-set y 12.19
-foreach bit {code0 code1 code2 code3} {
-    foreach pol {_n _b} { set track_y($bit$pol/p1) $y; set y [expr {$y - 0.8}] }
-}
-for {set i 0} {$i < 16} {incr i} { set track_y(node_1_$i) 33.29 }
-for {set i 0} {$i < 8} {incr i} { set track_y(node_2_$i) 5.79 }
-for {set i 0} {$i < 4} {incr i} { set track_y(node_3_$i) 4.99 }
-for {set i 0} {$i < 2} {incr i} { set track_y(node_4_$i) 4.19 }
-set track_y(vref) 3.39
-
-tree out $leaf_x $out_bits $yn0 $yn1 vref
-tree_rails 2.8 [expr {[lindex $leaf_x end] + 2.2}] $yn0
-tree_rails 2.8 [expr {[lindex $leaf_x end] + 2.2}] $yn1
-
-# Taps from row T down to the leaves
-for {set j 1} {$j <= 32} {incr j} {
-    set side [section_side $j bottom]
-    set x [padx [expr {4 * $j}]]
-    contact via1 $x [pady T $side]
-    vwire metal2 $x [pady T $side] [expr {$yn0 + 2.475}]
-}
-
-# Signal lines at the left end and the buffers that drive them
-set signal_x 5.5
-set buffer_at {half {-14.0 38.0} code0 {-14.0 10.7} code1 {-14.0 16.7} code2 {-27.0 12.2} code3 {-27.0 18.2}}
-set input_x {half -17.6 code0 -16.0 code1 -16.8 code2 -29.0 code3 -29.8}
-foreach bit $out_bits {
-    set row [expr {$bit eq "half" ? 0 : 1}]
-    lassign [dict get $buffer_at $bit] bx by
-    lassign [buffer buf_$bit $bx $by] input out_n out_b
-    foreach pol {_n _b} point [list $out_n $out_b] {
-        signal_line $signal_x [list $bit$pol/n$row $bit$pol/p$row]
-        feed $point $signal_x $bit$pol
-        set signal_x [expr {$signal_x - 0.8}]
+    # Bit buffer: bit to bit_n to bit_b
+    inverter buf_${bit}_1 $x_inv1 $y0 $f
+    inverter buf_${bit}_2 $x_inv2 $y0 $f
+    rect metal1 [expr {$x_inv1 + 0.105}] [expr {$y0 - 0.15}] [expr {$x_inv2 - 0.75}] [expr {$y0 + 0.15}]
+    foreach x [list $x_inv1 $x_inv2] d {2.0 -2.0} target [list $x_sn $x_sb] {
+        set y [ypos $y0 $f $d]
+        contact via1 [expr {$x + 0.22}] $y
+        contact via2 [expr {$x + 0.82}] $y
+        hwire metal2 $y [expr {$x + 0.22}] [expr {$x + 0.82}] 0.32
+        hwire metal3 $y [expr {$x + 0.82}] $target 0.3
+        contact via2 $target $y
     }
-    # Input down to the bottom edge
-    lassign $input x y
-    set xi [dict get $input_x $bit]
-    hwire metal2 $y $x $xi
-    vwire metal2 $xi $y 0.3
-    pin $bit metal2 [expr {$xi - 0.15}] 0.0 [expr {$xi + 0.15}] 0.6
+
+    # Input from the block edge
+    contact via1 [expr {$x_inv1 - 0.9}] $y0
+    contact via2 [expr {$x_inv1 - 1.6}] $y0
+    hwire metal2 $y0 [expr {$x_inv1 - 1.6}] [expr {$x_inv1 - 0.9}] 0.32
+    hwire metal3 $y0 [expr {$x_inv1 - 1.6}] [expr {$x_inv1 - 3.0}] 0.3
+    pin $bit metal3 left [expr {$x_inv1 - 3.0}] [expr {$y0 - 0.15}] [expr {$x_inv1 - 1.6}] [expr {$y0 + 0.15}]
+    return [list $x_vss $x_vdd]
 }
-buffer_power -14.0 0.65 51.2
-buffer_power -27.0 0.65 51.2
 
-# vref down to the bottom edge
-set xv [lindex $leaf_x 15]
-vwire metal2 $xv $track_y(vref) 0.3
-contact via2 $xv $track_y(vref)
-lappend track_x(vref) $xv
-pin vref metal2 [expr {$xv - 0.15}] 0.0 [expr {$xv + 0.15}] 0.6
-
-# Tree supplies: VSS down to the bottom bus, VDD up and across to the left bus
-vwire metal1 3.0 0.65 [expr {$yn0 + 5.4}] 0.4
-contact mcon 3.0 [expr {$yn0 + 5.4}]
-contact mcon 3.0 [expr {$yn1 + 5.4}]
-vwire metal1 4.0 [expr {$yn1 - 6.5}] 51.2 0.4
-contact mcon 4.0 [expr {$yn0 - 6.5}]
-contact mcon 4.0 [expr {$yn1 - 6.5}]
-hwire metal1 51.2 4.0 -33.0 0.4
-
-
-# ---------------------------------------------------------------------------
-# TC tree above row A: 8 leaves on the R1 taps, three bits, out to vt
-# ---------------------------------------------------------------------------
-
-set ya $rowy(A)
-set tc_bits {tc0 tc1 tc2}
-set tn0 121.26
-set tn1 140.96
-set tc_x {}
-for {set k 0} {$k < 8} {incr k} { lappend tc_x [padx [expr {88 + 4 * $k}]] }
-
-set track_y(tc0_b/p0) 112.6
-set track_y(tc0_n/p0) 113.4
-set track_y(tc0_n/n0) 127.9
-set track_y(tc0_b/n0) 128.7
-for {set i 0} {$i < 4} {incr i} { set track_y(tcnode_1_$i) 129.7 }
-set y 130.7
-foreach bit {tc1 tc2} {
-    foreach pol {_n _b} { set track_y($bit$pol/p1) $y; set y [expr {$y + 0.8}] }
-}
-set y 147.6
-foreach bit {tc1 tc2} {
-    foreach pol {_n _b} { set track_y($bit$pol/n1) $y; set y [expr {$y + 0.8}] }
-}
-for {set i 0} {$i < 2} {incr i} { set track_y(tcnode_2_$i) 151.0 }
-set track_y(vt) 151.8
-
-# The TC tree shares the tree procedure with its own node names
-proc tc_tree {} {
-    upvar #0 tc_x xs tc_bits bits tn0 yn0 tn1 yn1 track_y track_y track_x track_x
-    set levels 3
-    for {set k 0} {$k < 8} {incr k} {
-        set x [lindex $xs $k]
-        tgate tc_0_$k $x $yn0
-        lassign [expr {$k % 2 == 0 ? {_n _b} : {_b _n}}] ng pg
-        to_track [tg_ng $x $yn0] tc0$ng/n0
-        to_track [tg_pg $x $yn0] tc0$pg/p0
-        to_track [tg_b $x $yn0] tcnode_1_[expr {$k / 2}]
-    }
-    for {set s 0} {$s < 7} {incr s} {
-        set level 1
-        set t $s
-        while {$t % 2 == 1} { incr level; set t [expr {$t / 2}] }
-        if {$level >= $levels} { continue }
-        set index [expr {$s >> $level}]
-        set x [lindex $xs $s]
-        tgate tc_${level}_$index $x $yn1
+# Binary tree of mux2 levels, one row of gates per level. xs holds the leaf
+# gate centres; the a line of each leaf ends at y0 of the first row.
+# Returns the x span of the last join.
+proc tree {prefix xs bits y_first f} {
+    set level_xs $xs
+    set y0 $y_first
+    set x_ref [lindex $xs 0]
+    set x_right [expr {[lindex $xs end] + 1.3}]
+    set supplies {}
+    for {set level 0} {$level < [llength $bits]} {incr level} {
         set bit [lindex $bits $level]
-        lassign [expr {$index % 2 == 0 ? {_n _b} : {_b _n}}] ng pg
-        to_track [tg_ng $x $yn1] $bit$ng/n1
-        to_track [tg_pg $x $yn1] $bit$pg/p1
-        to_track [tg_a $x $yn1] tcnode_${level}_$index
-        if {$level == $levels - 1} {
-            to_track [tg_b $x $yn1] vt
+        lappend supplies [tree_row $y0 $f $x_ref $x_right $bit]
+        set next {}
+        for {set i 0} {$i < [llength $level_xs]} {incr i} {
+            set x0 [lindex $level_xs $i]
+            tgate ${prefix}_${level}_$i $x0 $y0 $f
+
+            # Gates: the first of a pair passes on sel_n, the second on sel_b
+            set dn [expr {$i % 2 == 0 ? 7.8 : 7.0}]
+            set dp [expr {$i % 2 == 0 ? -7.8 : -7.0}]
+            vwire metal2 $x0 [ypos $y0 $f 5.57] [ypos $y0 $f $dn]
+            contact via2 $x0 [ypos $y0 $f $dn]
+            vwire metal2 $x0 [ypos $y0 $f -5.59] [ypos $y0 $f $dp]
+            contact via2 $x0 [ypos $y0 $f $dp]
+
+            # Input from the join of the level before
+            if {$level > 0} {
+                vwire metal2 [expr {$x0 - 0.55}] $y0 [ypos $y0 $f 8.6]
+                contact via2 [expr {$x0 - 0.55}] [ypos $y0 $f 8.6]
+            }
+
+            # Output down to this level's join
+            vwire metal2 [expr {$x0 + 0.55}] $y0 [ypos $y0 $f -8.6]
+            contact via2 [expr {$x0 + 0.55}] [ypos $y0 $f -8.6]
+            if {$i % 2 == 1} {
+                set x_left [expr {[lindex $level_xs [expr {$i - 1}]] + 0.55}]
+                hwire metal3 [ypos $y0 $f -8.6] $x_left [expr {$x0 + 0.55}] 0.3
+                lappend next [snapped [expr {($x_left + $x0 + 0.55) / 2.0}]]
+            }
+        }
+        set last_join [list [lindex $level_xs 0] [lindex $level_xs end] [ypos $y0 $f -8.6]]
+        set level_xs $next
+        set y0 [ypos $y0 $f -17.2]
+    }
+    return [list $last_join $supplies]
+}
+
+
+# Output tree below row T: 32 leaves on the Rout taps, out to vref
+puts "bgr_core: output tree"
+set leaf_x {}
+for {set j 1} {$j <= 32} {incr j} {
+    set c [expr {4 * $j}]
+    set y [heady T [section_side $j bottom]]
+    contact via1 [colx $c] $y
+    vwire metal2 [colx $c] $y -15.0
+    lappend leaf_x [snapped [expr {[colx $c] + 0.55}]]
+}
+lassign [tree out $leaf_x {half code0 code1 code2 code3} -15.0 -1] join supplies
+lassign $join x1 x2 y
+set x_vref [snapped [expr {($x1 + $x2) / 2.0 + 0.55}]]
+contact via2 $x_vref $y
+vwire metal2 $x_vref $y [expr {$y - 1.0}]
+pin vref metal2 bottom [expr {$x_vref - 0.15}] [expr {$y - 1.0}] [expr {$x_vref + 0.15}] $y
+
+# Left supply lines run the full height
+vwire metal1 $x_vss_left -93.0 $y_strap_vss 1.0
+vwire metal2 $x_vdd_left -93.0 $y_strap_vdd 1.0
+pin VSS metal1 left [expr {$x_vss_left - 0.5}] 10.0 $x_vss_left 12.0
+hwire metal2 30.0 $x_vss_left $x_vdd_left 1.0
+pin VDD metal2 left [expr {$x_vss_left - 0.5}] 29.5 $x_vdd_left 30.5
+
+# Output tree VSS rails also reach the right line
+for {set level 0} {$level < 5} {incr level} {
+    set y [ypos [expr {-15.0 - 17.2 * $level}] -1 6.115]
+    rect metal1 [lindex $leaf_x end] [expr {$y - 0.185}] $x_vss_right [expr {$y + 0.185}]
+}
+
+
+# TC tree above row A: 8 leaves on the R1 taps, out to vt
+puts "bgr_core: TC tree"
+set tc_x {}
+for {set j 4} {$j <= 11} {incr j} {
+    set c [expr {72 + 4 * $j}]
+    set y [heady A [section_side $j bottom]]
+    contact via1 [colx $c] $y
+    vwire metal2 [colx $c] $y 59.0
+    lappend tc_x [snapped [expr {[colx $c] + 0.55}]]
+}
+lassign [tree tc $tc_x {tc0 tc1 tc2} 59.0 1] join supplies
+lassign $join x1 x2 y
+set x_vt [snapped [expr {($x1 + $x2) / 2.0 + 0.55}]]
+contact via2 $x_vt $y
+vwire metal2 $x_vt $y [expr {$y_strap_vdd + 1.0}]
+pin vt metal2 top [expr {$x_vt - 0.15}] $y_strap_vdd [expr {$x_vt + 0.15}] [expr {$y_strap_vdd + 1.0}]
+
+# TC supplies up to the straps
+lassign [lindex $supplies 0] x_vss x_vdd
+vwire metal1 $x_vss [ypos 59.0 1 6.115] $y_strap_vss 1.0
+vwire metal2 $x_vdd [ypos 59.0 1 -6.145] $y_strap_vdd 1.0
+contact via1 $x_vdd $y_strap_vdd
+hwire metal1 $y_strap_vss $x_vss_left $x_vss_right 1.0
+hwire metal1 $y_strap_vdd $x_vdd_left $x_vdd 1.0
+contact via1 $x_vdd_left $y_strap_vdd
+
+# R1 end (vb) across to the vb line of row B
+set y [expr {[heady A top] + 0.5}]
+hwire metal2 $y [colx 116] [colx 118] 0.32
+
+
+# Strings to the top buses: va and vb from row B, rout_top from row T
+foreach net {va vb rout_top} c {119 118 131} row {B B T} {
+    set y [heady $row top]
+    contact via1 [colx $c] $y
+    vwire metal2 [colx $c] $y $bus_y($net) 0.32
+    contact via2 [colx $c] $bus_y($net)
+}
+
+
+# Mirror row: dummy, M1 M1C M2 M2C M3 M3C, mirrored, dummy, about one centre
+puts "bgr_core: mirror"
+set ym 80.0
+set main_half 5.715
+set casc_half 1.215
+set order {D M1 M1C M2 M2C M3 M3C M3C M3 M2C M2 M1C M1 D}
+set output(M1C) va
+set output(M2C) vb
+set output(M3C) rout_top
+set x 2.0
+set index 0
+set gates {}
+foreach part $order {
+    set casc [string match *C $part]
+    set half [expr {$casc ? $casc_half : $main_half}]
+    set c [expr {$x + $half}]
+    set x [expr {$x + 2 * $half}]
+    set s [expr {$index < [llength $order] / 2 ? 1 : -1}]
+    incr index
+    if {$casc} {
+        device sky130_fd_pr__pfet_01v8_lvt mirror_$index $c $ym {1.215 8.33} w 15 l 1 nf 1
+        set xd [expr {$c + $s * 0.645}]
+        contact via1 $xd [expr {$ym + 6.0}]
+        vwire metal2 $xd [expr {$ym + 6.0}] $bus_y($output($part)) 0.32
+        contact via2 $xd $bus_y($output($part))
+        lappend drains($output($part)) $xd
+        lappend gates $c
+        continue
+    }
+    device sky130_fd_pr__pfet_01v8 mirror_$index $c $ym {5.715 8.33} w 15 l 10 nf 1
+    set strap_sides [expr {$part eq "D" ? {-1 1} : [list [expr {-$s}]]}]
+    foreach side $strap_sides {
+        rect locali [expr {$c + $side * 5.06}] [expr {$ym - 7.0}] [expr {$c + $side * 5.8}] [expr {$ym + 7.0}]
+    }
+    if {$part eq "D"} {
+        rect metal1 [expr {$c - 1.0}] [expr {$ym + 7.705}] [expr {$c + 1.0}] [expr {$ym + 8.475}]
+        continue
+    }
+
+    # Drain across the shared ring to the cascode's source
+    set cc [expr {$c + $s * ($main_half + $casc_half)}]
+    rect metal1 [expr {$c + $s * 5.03}] [expr {$ym - 6.0}] [expr {$cc - $s * 0.53}] [expr {$ym + 6.0}]
+    lappend junctions($part) [expr {$c + $s * $main_half}]
+    lappend gates $c
+}
+
+# Both halves of each mirror device share one source node under the row
+foreach part {M1 M2 M3} y_bus [list [expr {$ym - 10.3}] [expr {$ym - 11.1}] [expr {$ym - 11.9}]] {
+    foreach xj $junctions($part) {
+        contact via1 $xj [expr {$ym - 4.0}]
+        vwire metal2 $xj [expr {$ym - 4.0}] $y_bus 0.32
+        contact via2 $xj $y_bus
+    }
+    hwire metal3 $y_bus {*}$junctions($part) 0.3
+}
+set mirror_right $x
+
+# Gates to the vg bus below the row
+set y_vg [expr {$ym - 9.5}]
+foreach c $gates {
+    contact via1 $c [expr {$ym - 7.82}]
+    vwire metal2 $c [expr {$ym - 7.82}] $y_vg 0.32
+    contact via2 $c $y_vg
+}
+hwire metal3 $y_vg 0.0 $mirror_right 0.4
+pin vg metal3 left 0.0 [expr {$y_vg - 0.2}] 1.0 [expr {$y_vg + 0.2}]
+
+# VDD rails on the ring edges, tied to the left VDD line
+foreach sign {1 -1} {
+    set y [expr {$ym + $sign * 8.33}]
+    rect metal1 [expr {$x_vdd_left - 0.25}] [expr {$y - 0.145}] $mirror_right [expr {$y + 0.145}]
+    contact via1 $x_vdd_left $y
+    for {set xm 4.0} {$xm < $mirror_right - 1.0} {set xm [expr {$xm + 2.0}]} {
+        contact mcon $xm $y
+    }
+}
+
+
+# PNP array: Q1 in the centre, eight Q2 around it
+puts "bgr_core: pnp array"
+set xp 111.17
+set yp 60.0
+at $xp $yp $xp $yp
+magic::gencell sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40 pnp nx 3 ny 3
+proc emitter {i j} {
+    return [list [expr {$::xp + 6.44 * $i + 3.35}] [expr {$::yp + 6.44 * $j + 3.35}]]
+}
+
+# Base rings to the collector rings (both VSS)
+for {set i 0} {$i < 3} {incr i} {
+    for {set j 0} {$j < 3} {incr j} {
+        lassign [emitter $i $j] ex ey
+        rect locali [expr {$ex - 3.05}] [expr {$ey - 0.15}] [expr {$ex - 2.15}] [expr {$ey + 0.15}]
+        if {$i != 1 || $j != 1} { contact via1 $ex $ey }
+    }
+}
+
+# Q2 emitters in an open ring, so that va leaves between (1,2) and (2,2)
+foreach link {{0 0 1 0} {1 0 2 0} {2 0 2 1} {2 1 2 2} {0 0 0 1} {0 1 0 2} {0 2 1 2}} {
+    lassign $link i1 j1 i2 j2
+    lassign [emitter $i1 $j1] x1 y1
+    lassign [emitter $i2 $j2] x2 y2
+    rect metal2 [expr {min($x1, $x2) - 0.5}] [expr {min($y1, $y2) - 0.5}] \
+        [expr {max($x1, $x2) + 0.5}] [expr {max($y1, $y2) + 0.5}]
+}
+lassign [emitter 1 0] qx qy
+vwire metal2 $qx $qy [heady A top] 0.5
+contact via1 $qx [heady A top]
+
+# va from Q1 up to its bus
+lassign [emitter 1 1] ex ey
+set x_mid [expr {$ex + 3.22}]
+contact via1 $ex $ey
+hwire metal2 $ey $ex $x_mid 1.0
+vwire metal2 $x_mid $ey $bus_y(va) 0.5
+contact via2 $x_mid $bus_y(va)
+lappend drains(va) $x_mid
+
+
+# Output buses from the mirror to the strings
+foreach net {va vb rout_top} c {119 118 131} {
+    set xs [lsort -real $drains($net)]
+    hwire metal3 $bus_y($net) [lindex $xs 0] [colx $c] 0.3
+}
+hwire metal3 $bus_y(va) 0.0 [lindex [lsort -real $drains(va)] 0] 0.3
+hwire metal3 $bus_y(vb) 0.0 [lindex [lsort -real $drains(vb)] 0] 0.3
+pin va metal3 left 0.0 [expr {$bus_y(va) - 0.15}] 1.0 [expr {$bus_y(va) + 0.15}]
+pin vb metal3 left 0.0 [expr {$bus_y(vb) - 0.15}] 1.0 [expr {$bus_y(vb) + 0.15}]
+
+
+# String-top filter: 16 MIM plates beside the array
+puts "bgr_core: MIM plates"
+set mim_x0 270.68
+set mim_y0 3.28
+set mim_dx 29.36
+set mim_dy 28.34
+for {set i 0} {$i < 4} {incr i} {
+    set cx [expr {$mim_x0 + $mim_dx * $i}]
+    for {set j 0} {$j < 4} {incr j} {
+        set cy [expr {$mim_y0 + $mim_dy * $j}]
+        device sky130_fd_pr__cap_mim_m3_1 mim_${i}_$j $cx $cy {14.68 13.95} w 27.5 l 27.5
+        if {$j < 3} {
+            set cn [expr {$cy + $mim_dy}]
+            rect metal4 [expr {$cx - 10.0}] [expr {$cy + 13.5}] [expr {$cx + 10.0}] [expr {$cn - 13.5}]
+            rect metal3 [expr {$cx - 14.68}] [expr {$cy + 13.9}] [expr {$cx + 14.68}] [expr {$cn - 13.9}]
         } else {
-            to_track [tg_b $x $yn1] tcnode_[expr {$level + 1}]_[expr {$index / 2}]
+            rect metal4 [expr {$cx - 12.0}] [expr {$cy + 13.5}] [expr {$cx + 10.0}] 103.6
         }
     }
 }
-tc_tree
-set tc_right [expr {[lindex $tc_x end] + 2.2}]
-tree_rails [expr {[lindex $tc_x 0] - 2.0}] 224.1 $tn0
-tree_rails [expr {[lindex $tc_x 0] - 2.0}] 224.1 $tn1
 
-# Taps from row A up to the leaves: R1 nodes 4 to 11 of the quarter sections
-for {set q 4} {$q <= 11} {incr q} {
-    set side [section_side $q top]
-    set x [padx [expr {72 + 4 * $q}]]
-    contact via1 $x [pady A $side]
-    vwire metal2 $x [pady A $side] [expr {$tn0 + 2.475}]
+# Top plates to rout_top over a bar above the array, bottom plates to VSS
+set mim_left [expr {$mim_x0 - 14.68}]
+rect metal4 $mim_left 102.6 [expr {$mim_x0 + 3 * $mim_dx + 10.0}] 103.6
+contact via3 [expr {$mim_left + 2.0}] 103.1
+hwire metal3 103.1 [colx 131] [expr {$mim_left + 2.0}] 0.4
+contact via2 [colx 131] 103.1
+set y [expr {$mim_y0 + $mim_dy}]
+hwire metal3 $y [expr {$x_vss_right + 1.1}] [expr {$mim_left + 0.5}] 0.4
+contact via2 [expr {$x_vss_right + 1.1}] $y
+contact via1 $x_vss_right $y
+hwire metal2 $y $x_vss_right [expr {$x_vss_right + 1.1}] 0.4
+
+
+# Cuts, ports out to the block edge, and the GDS
+puts "bgr_core: contacts and ports"
+cut_contacts
+box 0 0 1um 1um
+set per_um [lindex [box values] 2]
+select top cell
+lassign [box values] left bottom right top
+foreach value {left bottom right top} {
+    set $value [expr {[set $value] / double($per_um)}]
 }
-
-# Supplies at the right end: VSS down to the dummy strip of row A, VDD up to the mirror rail
-vwire metal1 222.8 [expr {$ya + 10.5}] [expr {$tn1 + 5.4}] 0.4
-contact mcon 222.8 [expr {$tn0 + 5.4}]
-contact mcon 222.8 [expr {$tn1 + 5.4}]
-vwire metal1 223.8 [expr {$tn0 - 6.5}] 172.0 0.4
-contact mcon 223.8 [expr {$tn0 - 6.5}]
-contact mcon 223.8 [expr {$tn1 - 6.5}]
-
-# Signal lines and buffers at the right end
-set signal_x 224.8
-set tc_buffer_y {tc0 116.5 tc1 134.5 tc2 140.5}
-foreach bit $tc_bits {
-    set row [expr {$bit eq "tc0" ? 0 : 1}]
-    lassign [buffer buf_$bit 230.5 [dict get $tc_buffer_y $bit]] input out_n out_b
-    foreach pol {_n _b} point [list $out_n $out_b] {
-        signal_line $signal_x [list $bit$pol/n$row $bit$pol/p$row]
-        feed $point $signal_x $bit$pol
-        set signal_x [expr {$signal_x + 0.8}]
+select clear
+foreach item $pins {
+    lassign $item name layer side x1 y1 x2 y2
+    switch $side {
+        left { set x1 $left }
+        right { set x2 $right }
+        bottom { set y1 $bottom }
+        top { set y2 $top }
     }
-    lassign $input x y
-    set xe 383.04
-    hwire metal2 $y $x $xe
-    pin $bit metal2 [expr {$xe - 0.6}] [expr {$y - 0.15}] $xe [expr {$y + 0.15}]
+    rect $layer $x1 $y1 $x2 $y2
+    at $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
 }
-buffer_power 230.5 [expr {$ya + 10.5}] 146.5
-vwire metal1 235.3 146.5 172.0 0.4
+puts [format "bgr_core: %.2f x %.2f um" [expr {$right - $left}] [expr {$top - $bottom}]]
+gds write bgr_core.gds
+puts "bgr_core: wrote [pwd]/bgr_core.gds"
 
-draw_tracks
+} message]} {
+    puts stderr "bgr_core: $message"
+    puts stderr $::errorInfo
+    exit 1
+}
+quit -noprompt
