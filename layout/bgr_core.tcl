@@ -14,10 +14,15 @@ proc snapped {value} {
     return [format %.3f [expr {round($value * 200.0) / 200.0}]]
 }
 
+# The box is set in internal units, which the plain box command would echo
+box 0 0 1um 1um
+set per_um [lindex [box values] 2]
+proc internal {value} { return [expr {round($value * $::per_um)}] }
+
 proc at {x1 y1 x2 y2} {
     if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
     if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    box [snapped $x1]um [snapped $y1]um [snapped $x2]um [snapped $y2]um
+    box values [internal $x1] [internal $y1] [internal $x2] [internal $y2]
 }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -582,17 +587,17 @@ for {set i 0} {$i < 4} {incr i} {
             rect metal4 [expr {$cx - 10.0}] [expr {$cy + 13.5}] [expr {$cx + 10.0}] [expr {$cn - 13.5}]
             rect metal3 [expr {$cx - 14.68}] [expr {$cy + 13.9}] [expr {$cx + 14.68}] [expr {$cn - 13.9}]
         } else {
-            rect metal4 [expr {$cx - 12.0}] [expr {$cy + 13.5}] [expr {$cx + 10.0}] 103.6
+            rect metal4 [expr {$cx - 12.0}] [expr {$cy + 13.5}] [expr {$cx + 10.0}] [expr {$bus_y(rout_top) + 0.5}]
         }
     }
 }
 
-# Top plates to rout_top over a bar above the array, bottom plates to VSS
+# Top plates to rout_top over a bar above the array, bottom plates to VSS.
+# The bar sits on the rout_top bus, well clear of the plates' metal 3 (capm.11).
 set mim_left [expr {$mim_x0 - 14.68}]
-rect metal4 $mim_left 102.6 [expr {$mim_x0 + 3 * $mim_dx + 10.0}] 103.6
-contact via3 [expr {$mim_left + 2.0}] 103.1
-hwire metal3 103.1 [colx 131] [expr {$mim_left + 2.0}] 0.4
-contact via2 [colx 131] 103.1
+hwire metal4 $bus_y(rout_top) $mim_left [expr {$mim_x0 + 3 * $mim_dx + 10.0}] 1.0
+contact via3 [expr {$mim_left + 2.0}] $bus_y(rout_top)
+hwire metal3 $bus_y(rout_top) [colx 131] [expr {$mim_left + 2.0}] 0.3
 set y [expr {$mim_y0 + $mim_dy}]
 hwire metal3 $y [expr {$x_vss_right + 1.1}] [expr {$mim_left + 0.5}] 0.4
 contact via2 [expr {$x_vss_right + 1.1}] $y
@@ -603,8 +608,6 @@ hwire metal2 $y $x_vss_right [expr {$x_vss_right + 1.1}] 0.4
 # Cuts, ports out to the block edge, and the GDS
 puts "bgr_core: contacts and ports"
 cut_contacts
-box 0 0 1um 1um
-set per_um [lindex [box values] 2]
 select top cell
 lassign [box values] left bottom right top
 foreach value {left bottom right top} {
