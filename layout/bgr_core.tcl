@@ -1,10 +1,9 @@
 # Bandgap core layout
 
-set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
-file mkdir $out_dir
+file mkdir build/layout
+cd build/layout
 drc off
 snap internal
-cd $out_dir
 load bgr_core
 set vias {}
 set pins {}
@@ -43,7 +42,8 @@ proc vwire {layer x y1 y2 {width 0.3}} {
 }
 
 # Contacts get their landing pads at once and their cuts after every wire.
-# Magic keeps one contact type per plane, so vias are never stacked.
+# Two via types on one spot would share Magic's metal 2 plane and replace
+# each other, so vias are never stacked.
 proc contact {kind x y} {
     switch $kind {
         mcon { set pads {metal1}; set pad 0.145 }
@@ -549,6 +549,12 @@ foreach link {{0 0 1 0} {1 0 2 0} {2 0 2 1} {2 1 2 2} {0 0 0 1} {0 1 0 2} {0 2 1
 lassign [emitter 1 0] qx qy
 vwire metal2 $qx $qy [heady A top] 0.5
 contact via1 $qx [heady A top]
+
+# Collector ring to the VSS rail of the second TC row
+set x_ring [expr {$xp + 12.88 + 6.32}]
+set y [ypos 76.2 1 6.115]
+contact mcon $x_ring $y
+hwire metal1 $y $x_ring [lindex [lindex $supplies 0] 0] 0.37
 
 # va from Q1 up to its bus
 lassign [emitter 1 1] ex ey
