@@ -75,6 +75,12 @@ starts the supply, enables test mode, pulses START and prints the trimmed VREF, 
 
     make search-tt
 
+Draw the bandgap core with Magic (`magic` on the path) and check it. The layout goes to
+`build/layout/bgr_core.gds`:
+
+    make layout
+    signoff run signoff/bgr_core.toml --only drc,lvs,pex
+
 Run the tests exactly as CI does. This installs what is missing, builds everything, runs the unit
 tests and signs off every configuration in `signoff/`:
 
@@ -110,6 +116,7 @@ half, cclk, cmp) in place of CLK, START, OTRIM, CODE and DONE.
 | spice/ | one hand-written subcircuit per block, and the macro top |
 | rtl/ | the search logic and its d_cosim wrapper |
 | benches/ | ngspice decks, the whole-circuit search bench and the log check |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| layout/ | the Magic script that draws the bandgap core |
 | tests/ | unit tests, test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
 | doc/ | datasheet, design notes, design review, review runs and plots |

@@ -179,3 +179,37 @@ with the old unit (w = 1 um, l = 5 um) and with the filter written as the same 1
 236 devices and 111 nets after series and parallel merging, "Circuits match uniquely". The
 `$` comments were stripped from both files first, because netgen reads them as tokens. The script
 and its make target were then removed.
+
+## Bandgap core layout
+
+`layout/bgr_core.tcl` draws the core with Magic's device generators (`make layout`, which writes
+`build/layout/bgr_core.gds`). The string units sit in one array of four rows of 134 columns at a
+1.89 um pitch: Rout's 33 quarter sections in the bottom row, R2a and R2b on alternate columns in
+the two middle rows, and Rout's base with R1 in the top row, with shorted dummies at both ends of
+every row. The output tree lies below the array and the TC tree above R1, one row of gates per
+tree level, with each level's bit buffer at the left end of its row. The mirror row (dummy, M1,
+M1C, M2, M2C, M3, M3C and the mirror image) and the 3 x 3 pnp array sit above Rout's base, and
+the 16 MIM plates to the right of the array. The drawn core is 379.8 um by 203.7 um
+(77,371 um2 by signoff's figure).
+
+**The first pass was drawn against guessed device offsets.** Its tree and buffer coordinates did
+not follow from the generators. When one gate contact row is left out (`topc 0` or `botc 0`), the
+MOS generator centres the cell on its guard ring and moves the diffusion 0.155 um (nfet) or
+0.18 um (pfet) away from the missing contact. The script now takes every offset from the
+generated cells as measured in Magic, and it places each device by the centre of its fixed box.
+
+**vb was shorted to VSS.** `signoff extract` reported the ports VSS and vb as one net. The metal 2
+link from R1's last section to the vb line of row B had a via1 at column 118 of the top row,
+where the head belongs to a dummy on the VSS strip. The link and the vb line are both metal 2,
+so the via was removed.
+
+**The mirror halves did not merge.** Each half of M1, M2 and M3 fed only its own cascode half,
+so the layout held two series pairs per branch instead of two parallel pairs in series. netgen
+counted 22 pfet_01v8 against 19, 82 pfet_01v8_lvt against 79, and 116 nets against 113. A
+metal 3 bus under the row now joins the two halves of each source node (s1, s2, s3).
+
+**The MIM link broke the plate spacing rules.** The first rout_top link ran on metal 3 at 0.6 um
+from the bottom plates of the top row of MIM plates. Magic found 9 errors of capm.11 (1.34 um
+from the capacitor to unrelated metal 3) and KLayout 2 of capm.2b_a (1.2 um from a bottom plate
+to other metal 3). The metal 4 bar that joins the top plates now lies on the rout_top bus,
+2.7 um above the plates.
