@@ -211,5 +211,5 @@ metal 3 bus under the row now joins the two halves of each source node (s1, s2, 
 **The MIM link broke the plate spacing rules.** The first rout_top link ran on metal 3 at 0.6 um
 from the bottom plates of the top row of MIM plates. Magic found 9 errors of capm.11 (1.34 um
 from the capacitor to unrelated metal 3) and KLayout 2 of capm.2b_a (1.2 um from a bottom plate
-to other metal 3). The metal 4 bar that joins the top plates now lies on the rout_top bus,
-2.7 um above the plates.
+to other metal 3). The metal 4 bar that joins the top plates now lies over the rout_top bus,
+whose metal 3 is 2.7 um clear of the plates.
