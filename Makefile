@@ -22,7 +22,7 @@ PYTHON  ?= python3
 .PHONY: all cosim cosim-search logic-random logic-sweep test check search-tt \
         review-runs layout clean
 
-all: cosim
+all: cosim layout
 
 # Unit tests of the project's own scripts
 test:

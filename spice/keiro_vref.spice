@@ -9,7 +9,6 @@ XSTART VDD VSS vg va ib_su run bgr_startup
 XCMP VDD VSS TEST_EN VREF VTEST cclk ib_cmp cmp comparator
 
 * estimated wire loads
-CWVG vg VSS 60f $ mirror gate bus across the core
 CWVA va VSS 20f $ about 200 um of route, core to op-amp input
 CWVT vt VSS 20f $ about 200 um of route, TC tree to op-amp input
 CWVREF VREF VSS 40f $ core to comparator mux and pin
