@@ -20,7 +20,7 @@ CONFIG  := signoff/keiro_vref.toml
 PYTHON  ?= python3
 
 .PHONY: all cosim cosim-search logic-random logic-sweep test check search-tt \
-        review-runs layout clean
+        review-runs layout layout-plot clean
 
 all: cosim layout
 
@@ -45,6 +45,12 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	    layout/bgr_core.tcl
 	test -f build/layout/bgr_core.gds
+
+# Redraw the core's plot for the documents
+PLOT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+layout-plot: layout
+	$(PLOT_PYTHON) scripts/plot_layout.py build/layout/bgr_core.gds doc/plots/bgr_core_layout.png \
+	    --pdk-root $(PDK_ROOT) --width 1000
 
 # Build the d_cosim library
 # vlnggen names its library after a .v source only. With .sv sources ngspice-45
