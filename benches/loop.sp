@@ -2,8 +2,11 @@
 .param tccode=4 ocode=8
 .param rdrv=1k
 
-* supply and static pins
-VDD vdd 0 {vdd}
+* Supply. The DC value serves the operating point and the AC runs, the ramp the
+* start-up that finds the operating-point guesses.
+VDD vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+
+* static pins
 VTE te_s 0 0
 RTE te_s te {rdrv}
 VTS vts 0 0.6
@@ -42,8 +45,16 @@ CWIBSU ib_su 0 15f
 CWIBCMP ib_cmp 0 30f
 CWRUN run 0 10f
 
-.nodeset v(vg)={vdd-1.28} v(vga)={vdd-1.28} v(va)=0.7 v(vt)=0.7
+* Operating-point guesses, replaced by the end state of a start-up run before the DC
+* solution. A fixed guess of va = 0.7 V lies on the start-up detector's threshold at
+* -30 C, and Newton then found no point at ss, 2.0 V and -30 C. The detector output
+* xstart.o1 is left unguessed, because a guess there made Newton fail even at the exact point.
+.param g_vg={vdd-1.3} g_va=0.8 g_vt=0.8 g_vb=0.8 g_vgn=0.55 g_vgp={vdd-0.8}
++ g_n1={vdd-0.7} g_n1d={vdd-0.65}
+.nodeset v(vg)={g_vg} v(vga)={g_vg} v(va)={g_va} v(vt)={g_vt} v(vb)={g_vb}
 + v(run)={vdd} v(xstart.hold)=0
++ v(xibias.vgn)={g_vgn} v(xibias.vgp)={g_vgp}
++ v(xopamp.n1)={g_n1} v(xopamp.n1d)={g_n1d}
 .option itl1=500
 
 * break, Middlebrook's voltage and current injection
@@ -58,6 +69,35 @@ CMP_LOAD cmp 0 5f
 
 .control
 set noaskquit
+
+* start up from a dead supply
+save v(vg) v(va) v(vt) v(vb) v(vref) v(xibias.vgn) v(xibias.vgp) v(xopamp.n1) v(xopamp.n1d)
+tran 50n 100u uic
+let last = length(time) - 1
+let vref_tran = v(vref)[last]
+echo "loop: start-up run ends with vref at $&vref_tran V"
+
+* take the guesses from its end state
+let guess = v(vg)[last]
+alterparam g_vg = $&guess
+let guess = v(va)[last]
+alterparam g_va = $&guess
+let guess = v(vt)[last]
+alterparam g_vt = $&guess
+let guess = v(vb)[last]
+alterparam g_vb = $&guess
+let guess = v(xibias.vgn)[last]
+alterparam g_vgn = $&guess
+let guess = v(xibias.vgp)[last]
+alterparam g_vgp = $&guess
+let guess = v(xopamp.n1)[last]
+alterparam g_n1 = $&guess
+let guess = v(xopamp.n1d)[last]
+alterparam g_n1d = $&guess
+reset
+
+* DC solution
+save all
 op
 if v(vref) < 0.5 or v(vref) > 0.7
   echo "loop: core not at its working point, vref =" $&v(vref)

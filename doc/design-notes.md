@@ -84,6 +84,18 @@ anywhere within about 60 uV, which showed as steps of up to 60 uV in the VREF cu
 box figure at tt from 21.06 ppm/C to 21.36 ppm/C. The tempco deck runs at reltol 1e-5, and the
 curve is smooth at every corner.
 
+**The loop bench found no operating point at 2.0 V and -30 C.** At ss, 2.0 V and -30 C
+(`signoff sim signoff/keiro_vref.toml loop --corner ss_cold --at vdd=2.0 --samples 0`) gmin and
+source stepping failed, ngspice's transient fallback landed at VREF = 1.29 V, and no phase margin
+was printed. The same happened at ff, 2.0 V and -30 C, where the log check voided the run. The
+bench's fixed guess put va at 0.7 V, which at -30 C lies on the start-up detector's threshold
+(the dummy VBE is 0.70 V at ss, where va works at 0.80 V), so Newton started with the start-up
+undecided. The loop bench now first starts the circuit from a dead supply in a 100 us transient and
+takes its guesses for vg, va, vt, vb, the bias gates and the op-amp's first stage from the end
+state, then solves the DC point. It converged directly at 1.6 V and 2.0 V, -30 C and 100 C, at ss,
+tt and ff, with phase margins of 58.7 deg (ff, 1.6 V, -30 C) to 67.6 deg (ss, 2.0 V, -30 C). Row
+`loop_pm_cold_2v0` keeps the 2.0 V, -30 C case at ss_cold and ff_hot.
+
 ## Whole-circuit run at tt
 
 The search bench's transient at tt (`signoff sim signoff/keiro_vref.toml search --corner tt`,
