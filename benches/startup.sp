@@ -1,6 +1,6 @@
 * Start-up of VREF and the bias current
 .param tccode=4 ocode=8 rdrv=1k
-.param tramp=10u dip=0
+.param tramp=10u dip=0 ileak=5n
 .param tdip={tramp+150u} tend={tramp+310u}
 .param vlow={dip > 0.5 ? 1.0 : vdd}
 .param tlast={dip > 0.5 ? tdip+22u : tramp}
@@ -10,6 +10,13 @@
 VSUP sup 0 pwl(0 0 {tramp} {vdd} {tdip} {vdd} {tdip+1u} {vlow} {tdip+21u} {vlow} {tdip+22u} {vdd} {tend} {vdd})
 RSUP sup vdd 1
 .include benches/normal_pins.inc
+
+* Sink 5 nA from the bias block's vgn to VSS at every corner. The block's own devices leak
+* too little to hold its zero-current state in simulation, so without this load it can start
+* by itself and a dead start-up would pass. On silicon, junction leakage at 100 C can hold the
+* zero state, and 5 nA (0.5 % of the 1 uA branch) bounds it. The sink fades below 50 mV.
+BLEAK xdut.xibias.vgn 0 i = {ileak}*(1 - exp(-v(xdut.xibias.vgn)/0.025))
+
 .tran 50n {tend} uic
 .csparam tend={tend}
 .csparam tlast={tlast}

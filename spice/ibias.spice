@@ -43,10 +43,7 @@ Xsu_pu6 idle VSS pull_5 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1
 Xsu_sense idle vgn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ quarter of Xmn1, lets go at 28% to 43% of the final current
 Xsu_inject vgp idle VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ W/L 0.1 limits the kick
 
-* Hold the zero-current state until the start-up acts. Without these, the supply ramp
-* (through the diode Xmp2) and leakage at 100 C start the core on their own at an
-* uncontrolled time, and a dead start-up would go unnoticed.
-XCgp vgp VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF keeps vgp on VDD through a 10 us ramp, bottom plate on VDD
-Xbleed vgn VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 $ off-state leakage outweighs the core's own at 100 C
+* Tie vgp to VDD, so that supply ramps and ripple reach the mirror's gate and sources alike
+XCgp vgp VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, bottom plate on VDD
 
 .ends ibias

@@ -121,9 +121,19 @@ too little for the NMOS and the resistor in 1.6 V. The mirror is pfet_01v8_lvt (
 
 **The beta multiplier started by itself, so a dead start-up would pass.** The pull-up gate of the
 first start-up coupled the supply ramp into vgn. The core then started at ff_hot in about 15 us and
-at tt in about 120 us with the injector disabled. The pull-up gates now sit on VSS, a 1.8 pF MIM
-capacitor holds vgp to VDD and an off nfet_01v8_lvt bleeds vgn. With the injector disabled the block
-now stays at zero current for 300 us at every corner.
+at tt in about 120 us with the injector disabled. The pull-up gates now sit on VSS and a 1.8 pF MIM
+capacitor ties vgp to VDD. With the injector disabled the block then stayed dead for 320 us at tt
+and ss_cold, but at ff_hot its own leakage started it after about 70 us.
+
+**A bleed device in the block held the zero state for the bench.** An off nfet_01v8_lvt of
+W = 100 um on vgn (5 nA at ff_hot, 0.5 % of the branch) had been added to keep the zero-current
+state, so that a dead start-up would show at every corner. It did nothing for the product, so it
+was removed. The startup bench instead sinks 5 nA from vgn at every corner, as a bound on the
+junction leakage that can hold the zero state on silicon. With the sink and the injector disabled,
+the block stays at zero for 320 us at ff_hot, also with a 1 ms ramp. With the injector working the
+bias settles in 12.6 us at tt, 14.3 us at ss_cold and 11.0 us at ff_hot, and VREF in 24.9 us,
+29.4 us and 21.2 us (`signoff sim signoff/keiro_vref.toml startup --corner X --samples 0`,
+schematic). The supply current at ff_hot is 38.5 uA with or without the device (`idd` bench).
 
 **Slow start at ss_cold.** With the MIM capacitor in place, ss_cold took about 30 us, because the
 injector into vgn let go at about 50 nA. The injector now pulls vgp directly and a quarter-size sense
