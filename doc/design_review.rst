@@ -37,8 +37,8 @@ entry says otherwise. Make targets that do not gate CI record their results in
      - The startup bench prints nothing unless VREF ends within 45 mV of the code's nominal level
        and the bias current (v(nres) over 52 kOhm) within 40 % of 1 uA. Every deck's log is
        checked for a transient operating point.
-     - Fault ``tests/faults/startup_run_on_vss.patch`` must fail row ``startup`` at every corner.
-       A fault on the bias block's own start-up is not planted yet (pending ``fault-ibias-startup``).
+     - Fault ``tests/faults/startup_run_on_vss.patch`` must fail row ``startup`` at every corner,
+       and fault ``tests/faults/ibias_inject_gate_on_vss.patch`` row ``ibias_startup``.
    * - R3
      - A floor search keeps the highest code below VTEST plus offset and can end 1.08 steps off.
      - risks function, function_tt
