@@ -130,3 +130,90 @@ entry says otherwise. Make targets that do not gate CI record their results in
        plus mirror error. The replica M4 that served the old rule was removed.
      - Row ``startup_release_margin`` (at least 4 mV over 16 samples at ss_cold);
        ``benches/release.sp`` at every corner.
+
+Review of the first whole circuit
+---------------------------------
+
+Once every block was transistor-level and the search ran on the whole circuit, the netlists and
+benches were reviewed again in the same way. The findings are T1 to T7. Rows named here are rows
+of ``signoff/keiro_vref.toml``, and each command runs one bench at one corner (``X`` is ``tt``,
+``ss_cold`` or ``ff_hot``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 10 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - T1
+     - The passives cannot be drawn as written. Magic's generators draw res_high_po only at
+       widths of 0.35, 0.69, 1.41, 2.85 and 5.73 um and MIM plates of at most 30 um, but the
+       schematic had resistors of w = 1 um, comparator preamp loads of w = 0.5 um and
+       l = 1050 um, and MIM plates of 110, 60 and 32 um. No layout could pass LVS against it.
+     - blocks layout-core
+     - Every resistor is at a kit width with the l that Magic extracts: the string unit is
+       w 1.41 l 7.5 (about 2.0 kOhm), ibias Xrs1 to Xrs4 are w 1.41 l 55.4, the op-amp's RZ is
+       w 1.41 l 28.7, and each comparator preamp load is eight w 0.35 l 87.2 segments in series.
+       Every MIM is written as the plates that are drawn: 16 of 27.5 um for the string-top
+       filter, 4 of 30 um for the Miller capacitor and 4 of 16 um on the comparator header.
+     - Every row, rerun on the new netlists. The LVS of the drawn core (``signoff extract``)
+       waits for the layout (pending ``layout-core``).
+   * - T2
+     - ``spice/bgr_core.spice`` was 666 flat lines written by a script, which could not be read
+       or edited by hand.
+     - minor
+     - The core is hand-written with the subcircuits res_unit, res_five, res_quarter, tgate,
+       mux2 and bit_buffer. ``scripts/gen_bgr_core.py`` and its make target are removed.
+     - netgen compared the hand-written core with the script's last output: 236 devices and
+       111 nets, "Circuits match uniquely" (``doc/design-notes.md``). Every row, rerun.
+   * - T3
+     - The first lines of ``tests/faults/startup_run_on_vss.patch`` said that the start-up no
+       longer pulls vg down. The pull-down still acts, since XMPL's gate is ``hold``, and the
+       op-amp, no longer held, outdrives it.
+     - minor
+     - The first lines now state what the fault does.
+     - The fault fails row ``startup``.
+   * - T4
+     - ``benches/opamp.sp`` held the op-amp's inputs at 0.75 V and its output at VDD - 1.3 V at
+       every corner. At ss_cold the op-amp works with vg at 0.254 V and va near 0.80 V, where its
+       output sink has less headroom. At that point A0 was 79.96 dB at ff, 1.6 V and -30 C.
+     - risks opamp_gain, psrr_dc
+     - A closed-loop copy of the macro in the bench sets the open-loop op-amp's input common
+       mode to va and its output level to vg, at each corner, supply and temperature. The copy
+       starts from a 100 us start-up run. XM6 went from W/L 32/4 to 52/8, and A0 is now 81.5 dB
+       to 82.0 dB.
+     - Rows ``opamp_gain``, ``opamp_supply`` and ``opamp_offset``:
+       ``signoff sim signoff/keiro_vref.toml opamp --corner X --samples 0``, and the same at
+       ``tt`` with 100 samples for the copy's DC point.
+   * - T5
+     - The ``isolation`` deck sweeps VTEST by DC points with both mux outputs shunted to VSS. It
+       reads below 0.001 uV and cannot see VTEST's edges coupling into VREF.
+     - risks test_isolation
+     - A transient deck, ``benches/isolation_edges.sp``: TEST_EN low, VTEST a square wave from
+       0 V to the supply through 1 kOhm with 10 ns edges. The locked row ``test_isolation``
+       keeps the DC sweep.
+     - Row ``test_isolation_edges`` (at most 100 uV):
+       ``signoff sim signoff/keiro_vref.toml isolation_edges --corner X --samples 0`` reads
+       0.1 uV, 0.1 uV and 0.3 uV.
+   * - T6
+     - The loop bench's fixed guess of va = 0.7 V lies on the start-up detector's threshold at
+       -30 C, and no DC point was found at 2.0 V and -30 C at ss and ff.
+     - blocks loop_pm at 2.0 V and -30 C
+     - The loop bench starts the circuit from a dead supply in a 100 us transient and takes its
+       guesses from the end state.
+     - Row ``loop_pm_cold_2v0`` (2.0 V, -30 C, ss_cold and ff_hot):
+       ``signoff sim signoff/keiro_vref.toml loop --corner X --samples 0``.
+   * - T7
+     - ibias carried ``Xbleed``, an off nfet_01v8_lvt of W = 100 um on vgn, whose only purpose
+       was to hold the zero-current state so that a dead start-up would show. It did nothing
+       for the product.
+     - minor
+     - ``Xbleed`` is removed. The startup bench sinks 5 nA from vgn at every corner, a bound on
+       the leakage that can hold the zero state on silicon.
+     - Rows ``startup`` and ``ibias_startup``:
+       ``signoff sim signoff/keiro_vref.toml startup --corner X --samples 0``; row
+       ``idd_normal`` (``idd`` bench, also at ff_hot). Fault
+       ``tests/faults/ibias_inject_gate_on_vss.patch`` must fail row ``ibias_startup``.

@@ -41,14 +41,15 @@ code) ends at code 0 or code 15 with DONE high: treat those two codes as a faile
 | trim step (LSB) | mean over 16 codes | 5.87 mV | 5.86 mV | 5.84 mV | | search |
 | trim window | code 0 to code 15 | 557.3 to 645.3 mV | 556.9 to 644.8 mV | 555.4 to 643.1 mV | | search |
 | box drift | -30 C to 100 C, TCTRIM 4, OTRIM 8 | 21.1 ppm/C | 21.7 ppm/C | 19.9 ppm/C | <= 75 ppm/C | tempco |
-| DC supply rejection | 1.6 V, -30 C, process of the corner | 77.2 dB | 90.1 dB | 60.9 dB | >= 48 dB | psrr |
-| supply rejection at 1 MHz | 1 pF on VREF | 25.9 dB | 26.1 dB | 25.7 dB | >= 25 dB (stretch) | psrr |
+| DC supply rejection | 1.6 V, -30 C, process of the corner | 70.5 dB | 74.3 dB | 59.4 dB | >= 48 dB | psrr |
+| supply rejection at 1 MHz | 1 pF on VREF | 25.7 dB | 26.2 dB | 25.5 dB | >= 25 dB (stretch) | psrr |
 | supply current | normal mode, after start-up | 29.3 uA | | | <= 60 uA | idd |
-| start-up, VREF within 1 % | 0 V to VDD in 10 us | 24.9 us | 29.1 us | 21.2 us | <= 50 us | startup |
-| start-up, bias within 5 % | same ramp | 12.7 us | 14.3 us | 11.0 us | <= 25 us | startup |
-| recovery after a dip to 1.0 V | 20 us dip, from the supply's return | 17.7 us | 10.3 us | 11.8 us | <= 50 us | startup, dip = 1 |
-| op-amp loop phase margin | loop broken at vg | 63.0 deg | 67.1 deg | 59.7 deg | >= 50 deg | loop |
+| start-up, VREF within 1 % | 0 V to VDD in 10 us | 25.0 us | 29.4 us | 21.5 us | <= 50 us | startup |
+| start-up, bias within 5 % | same ramp | 12.6 us | 14.3 us | 11.0 us | <= 25 us | startup |
+| recovery after a dip to 1.0 V | 20 us dip, from the supply's return | 17.8 us | 10.6 us | 11.6 us | <= 50 us | startup, dip = 1 |
+| op-amp loop phase margin | loop broken at vg | 62.8 deg | 67.2 deg | 58.8 deg | >= 50 deg | loop |
 | VREF change with VTEST | TEST_EN low, VTEST 0 V to VDD | < 0.001 uV | < 0.001 uV | < 0.001 uV | <= 100 uV | isolation |
+| VREF excursion with VTEST edges | TEST_EN low, 0 V to VDD through 1 kOhm, 10 ns edges | 0.1 uV | 0.1 uV | 0.3 uV | <= 100 uV | isolation_edges |
 | comparator decision time | 0.5 mV overdrive, 555 mV | 7.4 ns | 8.8 ns | 7.4 ns | <= 1 us | comparator |
 | comparator off current | TEST_EN low | 0.010 nA | 0.009 nA | 0.038 nA | <= 10 nA | comparator |
 

@@ -44,9 +44,30 @@ input offset sigma of 1.52 mV against the 0.8 mV budget, with the first-stage lo
 the input pair (160 um2), whose enlargement would add capacitance at va and vt. The trimmed rows do
 not depend on this budget, and the untrimmed sigma is within its stretch limit.
 
-**Op-amp gain just under 80 dB.** A0 was 79 dB at tt with the output sink at L = 2 um. The sink is
-now L = 4 um (W = 32 um) and A0 is 81.5 dB at tt and ff_hot and 79.3 dB at ss_cold with the output at
-0.29 V.
+**Op-amp gain just under 80 dB.** A0 was 79 dB at tt with the output sink at L = 2 um. With the sink
+at L = 4 um (W = 32 um) the op-amp bench then read 81.1 dB to 81.2 dB at 1.6 V and -30 C.
+
+**The op-amp bench measured at a point the op-amp never sees.** `benches/opamp.sp` held the inputs
+at 0.75 V and the output at VDD - 1.3 V at every corner. In the macro at 1.6 V and -30 C, va is
+0.80 V and vg 0.244 V to 0.254 V, so the sink XM6 has less drain voltage than the bench gave it.
+The bench now contains a closed-loop copy of the macro, solves it first, and sets the open-loop
+op-amp's input common mode to the copy's va and its output level to the copy's vg. At that point
+A0 was 80.25 dB (tt), 80.08 dB (ss) and 79.96 dB (ff), so row `opamp_gain` failed at ff_hot
+(`signoff sim signoff/keiro_vref.toml opamp --corner X --samples 0`, the row runs at 1.6 V and
+-30 C). The second stage set the loss. XM6's output conductance was 0.74 uS against 0.10 uS for
+XM5, and it hardly falls with L in this weak-inversion bias (an Early voltage of 7.7 V at L = 4 um
+and 11 V at L = 8 um in a single-device run at ff, -30 C and 0.25 V of drain). XM6 is now
+W = 52 um, L = 8 um, which keeps the systematic offset near 0.28 mV. A0 is 82.0 dB (tt), 81.5 dB
+(ss) and 82.0 dB (ff), and the supply sensitivity 0.083, 0.097 and 0.072 mV/V. The change cost
+DC supply rejection: row `psrr_dc` at ss_cold went from 90.0 dB to 74.3 dB, and reads 70.5 dB at
+tt and 59.4 dB at ff_hot (`psrr` bench). The loop's phase margin is 62.8 deg (tt), 67.2 deg
+(ss_cold) and 58.8 deg (ff_hot), and the start-up times moved by less than 0.4 us.
+
+**The op-amp bench's closed-loop copy missed its DC point in 2 of 100 draws.** A 100-sample run at
+tt (`signoff sim signoff/keiro_vref.toml opamp --corner tt --samples 100`) failed gmin and source
+stepping in samples 19 and 45, and ngspice's transient fallback left VREF at 0.76 V. The copy took
+its guesses from `benches/nodeset.inc`. As in the loop bench, the copy now starts from a dead
+supply in a 100 us transient and takes its guesses from the end state.
 
 **Replica branch M4 removed.** The plan's M4 fed the start-up's 70 % release rule. That rule cannot
 be met together with the dummy-VBE threshold (the detector lets go at 49 % of the working current at
@@ -164,6 +185,18 @@ l = 1050 um.
 
 **An operating point with TEST_EN high leaves the SR latch metastable** (70 uA to 230 uA), so every
 comparator run starts with TEST_EN low.
+
+## Test isolation
+
+**The isolation row could not see edges on the test pin.** The `isolation` deck sweeps VTEST by DC
+operating points, where both mux outputs are shunted to VSS, and reads below 0.001 uV at every
+corner. Coupling through the off switches' capacitance only acts on edges. The `isolation_edges`
+deck keeps TEST_EN low and drives VTEST through its 1 kOhm with a square wave from 0 V to the
+supply (10 ns edges, 2 us period, from 2 us to 10 us), and row `test_isolation_edges` holds VREF's
+largest excursion from its settled value to 100 uV. It reads 0.1 uV at tt and ss_cold and 0.3 uV at
+ff_hot (`signoff sim signoff/keiro_vref.toml isolation_edges --corner X --samples 0`). To check
+that the deck can see coupling, a copy with 1 fF placed directly from VTEST to VREF read 1070 uV at
+tt. The deck runs at reltol 1e-5. At 1e-4 it read 7 uV at tt, which is the transient's own error.
 
 ## Search logic
 
