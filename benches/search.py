@@ -58,14 +58,14 @@ def read_text(path):
     return path.read_text(errors="replace")
 
 
-def check_log(text, name):
+def check_log(text, name, end_mark=END_MARK):
     if "Doing analysis" not in text:
         raise BenchError(f"{name}: the log holds no analysis")
     match = LOG_FAILURES.search(text)
     if match:
         line = text[text.rfind("\n", 0, match.start()) + 1:].split("\n", 1)[0].strip()
         raise BenchError(f"{name}: simulation failed: {line}")
-    if END_MARK not in text:
+    if end_mark not in text:
         raise BenchError(f"{name}: the log ends before the deck did")
 
 
@@ -196,10 +196,11 @@ def us(seconds):
     return f"{seconds * 1e6:.6g}u"
 
 
-def write_deck(path, header, netlist, vdd, temp):
+def deck_netlist(title, header, netlist, vdd, temp):
+    """Return the lines of the search deck up to its control block."""
     ties = ["vdd" if (TCTRIM >> bit) & 1 else "0" for bit in range(3)]
     vbe = 0.70 - 1.7e-3 * (temp - 27)
-    lines = f"""* Whole-circuit trim search at one corner
+    lines = f"""{title}
 .include {header}
 .include {netlist}
 .include {TOP}
@@ -273,12 +274,22 @@ XLP vref_lo vref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 XCN cmp_lo cmp 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCP cmp_lo cmp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=1.84 ps=1.84
 
-* Start the sweep's first code near its solution, with va and vt at the VBE of
+* Start the sweep's first code near its solution, with va, vt and vb at the VBE of
 * this temperature and the start-up released. Each later code starts from the
-* one before.
-.nodeset v(xdut.vg)={{vdd-1.2}} v(xdut.va)={vbe:.3f} v(xdut.vt)={vbe:.3f}
+* one before. With the core nodes alone, gmin and source stepping missed the
+* point in one mismatch draw (tt sample 15), so the bias gates and the op-amp's
+* first stage are set too.
+.nodeset v(xdut.vg)={{vdd-1.2}} v(xdut.va)={vbe:.3f} v(xdut.vt)={vbe:.3f} v(xdut.vb)={vbe:.3f}
 + v(xdut.run)={{vdd}} v(xdut.xstart.hold)=0
++ v(xdut.xibias.vgn)=0.53 v(xdut.xibias.vgp)={{vdd-0.77}}
++ v(xdut.xopamp.n1)={{vdd-0.64}} v(xdut.xopamp.n1d)={{vdd-0.6}}
+""".splitlines()
+    return lines
 
+
+def write_deck(path, header, netlist, vdd, temp):
+    lines = deck_netlist("* Whole-circuit trim search at one corner", header, netlist, vdd, temp)
+    lines += f"""
 .control
 * sweep the output code in normal mode
 alter vhold dc = {vdd}
@@ -301,7 +312,7 @@ echo "{END_MARK}"
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def run_ngspice(deck, log, folder):
+def run_ngspice(deck, log, folder, end_mark=END_MARK):
     with open(log, "w") as out:
         # Line-buffer ngspice, so its warnings stay next to the step that raised them
         command = ["ngspice", "-b", str(deck)]
@@ -314,7 +325,7 @@ def run_ngspice(deck, log, folder):
     text = read_text(log)
     if result.returncode != 0:
         raise BenchError(f"ngspice exited with status {result.returncode}, see {log}")
-    check_log(text, Path(log).name)
+    check_log(text, Path(log).name, end_mark)
     return text
 
 

@@ -45,6 +45,9 @@ low). The worst corner is named; `doc/datasheet.md` gives every corner.
 | vref_trimmed_mismatch | VREF after the search | 588 mV to 612 mV | 597.2 mV to 602.5 mV | tt, 16 samples |
 | search_code | code against ideal code | <= 1 | 0 | every corner |
 | drift_box | box drift, TCTRIM 4, OTRIM 8 | <= 75 ppm/C | 21.7 ppm/C | ss_cold |
+| vref_trimmed_temp | VREF at the code searched at 27 C, -30 C to 100 C | 588 mV to 612 mV | 596.3 mV to 598.9 mV | ff_hot, ss_cold |
+| vref_trimmed_temp_mismatch | the same, mismatch | 588 mV to 612 mV | 595.6 mV to 602.4 mV | tt, 16 samples |
+| drift_box_mismatch | box drift, TCTRIM 4, OTRIM 8, mismatch | <= 75 ppm/C | 32.3 ppm/C | tt, 16 samples |
 | psrr_dc | DC rejection at 1.6 V, -30 C | >= 48 dB | 60.9 dB | ff process |
 | idd_normal | supply current, normal mode | <= 60 uA | 29.3 uA | tt |
 | startup | VREF within 1 % after a 10 us ramp | <= 50 us | 29.1 us | ss_cold |
@@ -113,3 +116,19 @@ half, cclk, cmp) in place of CLK, START, OTRIM, CODE and DONE.
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
 | doc/ | datasheet, design notes, design review, review runs and plots |
+
+## Trimmed VREF curve
+
+The `trim_temp` bench (`benches/trim_temp.py`) runs the whole-circuit search at 27 C with the
+corner's process, passives and supply, then holds the searched code on the CODE pins in normal
+mode and sweeps temperature from -30 C to 100 C in 5 C steps. TCTRIM is 4. Each run writes
+`trim_temp.csv` in its own folder, `spec/trim_temp/CORNER/` or `spec/trim_temp/tt_sample_N/` under
+the output folder of `signoff sim` (`--out`) or `signoff run` (`build/signoff/keiro_vref/`), so the
+corner and the mismatch sample are given by the folder's name. The file is plain CSV: one header
+line, then 27 rows in rising temperature.
+
+| column | unit | contents |
+|---|---|---|
+| temp_c | C | temperature of the point |
+| code | | the searched output code, equal on every row |
+| vref_mv | mV | VREF at that temperature, to 0.1 uV |

@@ -40,6 +40,7 @@ code) ends at code 0 or code 15 with DONE high: treat those two codes as a faile
 | searched code (ideal code) | VTEST = 600 mV | 7 (7) | 7 (7) | 8 (8) | within 1 | search |
 | trim step (LSB) | mean over 16 codes | 5.87 mV | 5.86 mV | 5.84 mV | | search |
 | trim window | code 0 to code 15 | 557.3 to 645.3 mV | 556.9 to 644.8 mV | 555.4 to 643.1 mV | | search |
+| trimmed VREF over temperature | code searched at 27 C, -30 C to 100 C | 596.7 to 598.4 mV | 597.1 to 598.9 mV | 596.3 to 597.9 mV | 588 to 612 mV | trim_temp |
 | box drift | -30 C to 100 C, TCTRIM 4, OTRIM 8 | 21.1 ppm/C | 21.7 ppm/C | 19.9 ppm/C | <= 75 ppm/C | tempco |
 | DC supply rejection | 1.6 V, -30 C, process of the corner | 77.2 dB | 90.1 dB | 60.9 dB | >= 48 dB | psrr |
 | supply rejection at 1 MHz | 1 pF on VREF | 25.9 dB | 26.1 dB | 25.7 dB | >= 25 dB (stretch) | psrr |
@@ -53,10 +54,14 @@ code) ends at code 0 or code 15 with DONE high: treat those two codes as a faile
 | comparator off current | TEST_EN low | 0.010 nA | 0.009 nA | 0.038 nA | <= 10 nA | comparator |
 
 Mismatch, 16 fixed-seed samples at tt (`search`): VREF after the search 597.2 mV to 602.5 mV,
-codes 5 to 9, every code equal to the ideal code. Untrimmed VREF at OTRIM 8 over 30 samples
-(`untrimmed`): sigma/mean 1.08 %. Start-up over 16 samples at ss_cold and ff_hot
-(`startup_mismatch`): all within 29.4 us. Comparator offset three sigma, 16 samples at tt:
-1.13 mV.
+codes 5 to 9, every code equal to the ideal code. The same search at 27 C with its code then held
+from -30 C to 100 C (`signoff sim signoff/keiro_vref.toml trim_temp --corner tt --samples 16`):
+VREF 595.6 mV to 602.4 mV over temperature, codes 5 to 9, with sample 9 one code from the ideal
+code. Box drift at TCTRIM 4 and OTRIM 8 over 16 samples at tt (`signoff sim
+signoff/keiro_vref.toml tempco --corner tt --samples 16`): 16.4 ppm/C to 32.3 ppm/C. Untrimmed
+VREF at OTRIM 8 over 30 samples (`untrimmed`): sigma/mean 1.08 %. Start-up over 16 samples at
+ss_cold and ff_hot (`startup_mismatch`): all within 29.4 us. Comparator offset three sigma,
+16 samples at tt: 1.13 mV.
 
 Noise is not characterised yet. ngspice's devices are silent in transient, so the noise of the
 clocked search will be an estimate from `.noise` on the normal-mode circuit.

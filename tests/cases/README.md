@@ -13,3 +13,4 @@ Every file here is written by the project. None is hand-edited unless the table 
 | search_sweep_garbled.dat, search_sweep_short.dat | copies of search_sweep.dat with one number garbled and with points left out |
 | search_tranop.log | the log of an earlier search bench run whose operating point fell back to ngspice's transient op |
 | search_truncated.log | the first 200 lines of search_tt.log |
+| trim_temp_cold.dat, trim_temp_hot.dat | the two temperature legs of a trim_temp bench run at tt (`signoff sim signoff/keiro_vref.toml trim_temp --corner tt --samples 0`) |
