@@ -68,6 +68,9 @@ bench rejected the run as it must. Newton started from a guess in which the star
 and the op-amp hold were undecided. The operating-point decks now also set the start-up released
 (`run` high, `hold` low) in their `.nodeset`. The start-up itself is still exercised from a dead
 supply by the `startup` bench and by the search's own transient.
+Sample 15 of the search sweep later missed its first point the same way, so the search deck's
+`.nodeset` now also sets vb, the bias block's two gates and the op-amp's first stage, as
+`benches/nodeset.inc` does for the plain decks.
 
 **The untrimmed operating point fell back to a transient in one mismatch draw.** In a
 clean-clone CI run, the `untrimmed` deck at tt, sample 5, failed gmin and source stepping, and
