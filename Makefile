@@ -20,7 +20,7 @@ CONFIG  := signoff/keiro_vref.toml
 PYTHON  ?= python3
 
 .PHONY: all cosim cosim-search logic-random logic-sweep test check search-tt \
-        review-runs clean
+        review-runs crossings clean
 
 all: cosim
 
@@ -39,6 +39,10 @@ search-tt: cosim
 # Review runs that do not gate CI (results in doc/review-runs.md)
 review-runs: cosim
 	./scripts/review_runs.sh
+
+# Crossing corners, run once outside CI (results in doc/review-runs.md)
+crossings: cosim
+	./scripts/crossings.sh
 
 # Build the d_cosim library
 # vlnggen names its library after a .v source only. With .sv sources ngspice-45
