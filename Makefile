@@ -20,7 +20,7 @@ CONFIG  := signoff/keiro_vref.toml
 PYTHON  ?= python3
 
 .PHONY: all cosim cosim-search logic-random logic-sweep test check search-tt \
-        review-runs layout layout-plot clean
+        review-runs crossings layout layout-plot clean
 
 all: cosim layout
 
@@ -51,6 +51,10 @@ PLOT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 layout-plot: layout
 	$(PLOT_PYTHON) scripts/plot_layout.py build/layout/bgr_core.gds doc/plots/bgr_core_layout.png \
 	    --pdk-root $(PDK_ROOT) --width 1000
+
+# Crossing corners, run once outside CI (results in doc/review-runs.md)
+crossings: cosim
+	./scripts/crossings.sh
 
 # Build the d_cosim library
 # vlnggen names its library after a .v source only. With .sv sources ngspice-45

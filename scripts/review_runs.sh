@@ -12,8 +12,8 @@ failed=0
 run() {
     local name="$1"
     shift
-    echo "review_runs: $name: $signoff sim $config $*"
-    if "$signoff" sim "$config" "$@" --out "$out/$name" > "$out/$name.log" 2>&1; then
+    echo "review_runs: $name: $signoff sim $config $* --schematic"
+    if "$signoff" sim "$config" "$@" --schematic --out "$out/$name" > "$out/$name.log" 2>&1; then
         grep -v '^Not a sign-off' "$out/$name.log" | sed 's/^/    /'
     else
         echo "review_runs: $name failed, see $out/$name.log"
