@@ -20,6 +20,10 @@ VDD vdd 0 dc {vdd} ac 0 pwl(0 0 10u {vdd})
 + v(xdut.run)={vdd} v(xdut.xstart.hold)=0
 + v(xdut.xibias.vgn)={g_vgn} v(xdut.xibias.vgp)={g_vgp}
 + v(xdut.xopamp.n1)={g_n1} v(xdut.xopamp.n1d)={g_n1d}
+* The open-loop op-amp under test starts from the copy's op-amp too. Without these guesses its
+* servoed DC point was not found in 2 of 64 mismatch draws at tt.
+.nodeset v(out)={g_vg} v(inp)={g_va} v(inn)={g_va} v(lp)=0 v(err)=0
++ v(xopamp.n1)={g_n1} v(xopamp.n1d)={g_n1d}
 .option itl1=500
 
 * bias and hold pin of the op-amp under test

@@ -159,8 +159,9 @@ of ``signoff/keiro_vref.toml``, and each command runs one bench at one corner (`
        w 1.41 l 28.7, and each comparator preamp load is eight w 0.35 l 87.2 segments in series.
        Every MIM is written as the plates that are drawn: 16 of 27.5 um for the string-top
        filter, 4 of 30 um for the Miller capacitor and 4 of 16 um on the comparator header.
-     - Every row, rerun on the new netlists. The LVS of the drawn core (``signoff extract``)
-       waits for the layout (pending ``layout-core``).
+     - Every row, rerun on the new netlists. ``signoff run signoff/bgr_core.toml``: the drawn
+       core (``layout/bgr_core.tcl``) passes DRC and matches the hand-written core in LVS, and
+       its extracted netlist runs in every row of ``signoff/keiro_vref.toml``.
    * - T2
      - ``spice/bgr_core.spice`` was 666 flat lines written by a script, which could not be read
        or edited by hand.
@@ -187,7 +188,7 @@ of ``signoff/keiro_vref.toml``, and each command runs one bench at one corner (`
        to 82.0 dB.
      - Rows ``opamp_gain``, ``opamp_supply`` and ``opamp_offset``:
        ``signoff sim signoff/keiro_vref.toml opamp --corner X --samples 0``, and the same at
-       ``tt`` with 100 samples for the copy's DC point.
+       ``tt`` with 64 samples, where every draw found its DC point.
    * - T5
      - The ``isolation`` deck sweeps VTEST by DC points with both mux outputs shunted to VSS. It
        reads below 0.001 uV and cannot see VTEST's edges coupling into VREF.

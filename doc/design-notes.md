@@ -44,6 +44,21 @@ input offset sigma of 1.52 mV against the 0.8 mV budget, with the first-stage lo
 the input pair (160 um2), whose enlargement would add capacitance at va and vt. The trimmed rows do
 not depend on this budget, and the untrimmed sigma is within its stretch limit.
 
+Since the op-amp bench measures at the closed loop's own point (T4 in `doc/design_review.rst`), row
+`opamp_offset` reads 0.62 mV over its 16 samples at tt
+(`signoff sim signoff/keiro_vref.toml ... --schematic -j 8`, all benches, 2026-12-25). The same
+bench with the output sink back at W/L 32/4 also read 0.62 mV, so the sink's change does not set
+it; the draws differ from the old bench's, which had no closed-loop copy. A 64-sample run
+(`signoff sim signoff/keiro_vref.toml opamp --corner tt --schematic --samples 64 -j 8`) gave
+0.795 mV, at the edge of the 0.8 mV budget: the row is met at its 16 samples, with no margin to
+spare on a larger draw.
+
+**The op-amp bench's open-loop DC point was missed in 2 of 64 mismatch draws.** In the 64-sample
+run above, samples 30 and 45 solved the closed-loop copy but not the servoed open-loop op-amp
+(gmin and source stepping failed), so the row had no figure. The op-amp under test had no
+operating-point guesses. It now starts from the copy's own op-amp levels (out at vg, inputs at va,
+n1 and n1d as in the copy), and the same 64-sample run gives a figure for every sample.
+
 **Op-amp gain just under 80 dB.** A0 was 79 dB at tt with the output sink at L = 2 um. With the sink
 at L = 4 um (W = 32 um) the op-amp bench then read 81.1 dB to 81.2 dB at 1.6 V and -30 C.
 
