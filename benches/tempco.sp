@@ -9,7 +9,7 @@ VDD vdd 0 {vdd}
 .option itl1=500 itl2=500 reltol=1e-5
 
 .control
-save v(vref) @m.xdut.xcore.xm1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xm3.msky130_fd_pr__pfet_01v8[id]
+save v(vref)
 dc temp -30 100 5
 wrdata tempco.dat v(vref)
 let vmax = vecmax(v(vref))
@@ -25,14 +25,5 @@ echo "vref_cold_mv = $&vref_cold_mv"
 echo "vref_hot_mv = $&vref_hot_mv"
 echo "vref_max_mv = $&vref_max_mv"
 echo "vref_min_mv = $&vref_min_mv"
-
-* mirror ratio I(M3)/I(M1) against temperature
-let ratio = @m.xdut.xcore.xm3.msky130_fd_pr__pfet_01v8[id]/@m.xdut.xcore.xm1.msky130_fd_pr__pfet_01v8[id]
-let mirror_ratio_cold = ratio[0]
-let mirror_ratio_hot = ratio[length(ratio)-1]
-let mirror_drift_ppm = (vecmax(ratio) - vecmin(ratio))/mean(ratio)*1e6
-echo "mirror_ratio_cold = $&mirror_ratio_cold"
-echo "mirror_ratio_hot = $&mirror_ratio_hot"
-echo "mirror_drift_ppm = $&mirror_drift_ppm"
 .endc
 .end

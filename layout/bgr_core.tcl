@@ -577,7 +577,7 @@ pin va metal3 left 0.0 [expr {$bus_y(va) - 0.15}] 1.0 [expr {$bus_y(va) + 0.15}]
 pin vb metal3 left 0.0 [expr {$bus_y(vb) - 0.15}] 1.0 [expr {$bus_y(vb) + 0.15}]
 
 
-# String-top filter: 16 MIM plates beside the array
+# String-top filter: 24 MIM plates beside the array, two rows of them below its bottom edge
 puts "bgr_core: MIM plates"
 set mim_x0 270.68
 set mim_y0 3.28
@@ -585,7 +585,7 @@ set mim_dx 29.36
 set mim_dy 28.34
 for {set i 0} {$i < 4} {incr i} {
     set cx [expr {$mim_x0 + $mim_dx * $i}]
-    for {set j 0} {$j < 4} {incr j} {
+    for {set j -2} {$j < 4} {incr j} {
         set cy [expr {$mim_y0 + $mim_dy * $j}]
         device sky130_fd_pr__cap_mim_m3_1 mim_${i}_$j $cx $cy {14.68 13.95} w 27.5 l 27.5
         if {$j < 3} {

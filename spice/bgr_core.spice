@@ -177,10 +177,11 @@ XROT30 rout_t29 rout_t30 VSS res_quarter
 XROT31 rout_t30 rout_t31 VSS res_quarter
 XROTOP rout_t31 rout_top VSS res_quarter
 
-* string-top filter, 16 plates
+* string-top filter, 24 plates
 * Ripple that M3 passes above the loop's bandwidth goes to VSS here instead of into the
-* taps. The string and 24 pF put a pole near 60 kHz, which gives 25 dB at 1 MHz.
-XCF1 rout_top VSS sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 $ largest plate under the generator's 30 um, 4 x 4 array for 24 pF
+* taps. 24 pF gave 25.5 dB at 1 MHz on the schematic but 24.7 dB on the extracted core, where
+* the taps and the tree couple to the bit lines; 36 pF holds 25 dB on the extracted core.
+XCF1 rout_top VSS sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 $ largest plate under the generator's 30 um, 4 x 6 array for 36 pF
 XCF2 rout_top VSS sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
 XCF3 rout_top VSS sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
 XCF4 rout_top VSS sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
@@ -196,6 +197,14 @@ XCF13 rout_top VSS sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
 XCF14 rout_top VSS sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
 XCF15 rout_top VSS sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
 XCF16 rout_top VSS sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
+XCF17 rout_top VSS sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
+XCF18 rout_top VSS sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
+XCF19 rout_top VSS sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
+XCF20 rout_top VSS sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
+XCF21 rout_top VSS sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
+XCF22 rout_top VSS sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
+XCF23 rout_top VSS sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
+XCF24 rout_top VSS sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
 
 * bit buffers
 XBH half half_n half_b VDD VSS bit_buffer

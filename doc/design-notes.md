@@ -262,7 +262,7 @@ the two middle rows, and Rout's base with R1 in the top row, with shorted dummie
 every row. The output tree lies below the array and the TC tree above R1, one row of gates per
 tree level, with each level's bit buffer at the left end of its row. The mirror row (dummy, M1,
 M1C, M2, M2C, M3, M3C and the mirror image) and the 3 x 3 pnp array sit above Rout's base, and
-the 16 MIM plates to the right of the array. The drawn core is 379.8 um by 203.7 um
+the 24 MIM plates to the right of the array and below its right end. The drawn core is 379.8 um by 203.7 um
 (77,371 um2 by signoff's figure).
 
 **The first pass was drawn against guessed device offsets.** Its tree and buffer coordinates did
@@ -286,3 +286,25 @@ from the bottom plates of the top row of MIM plates. Magic found 9 errors of cap
 from the capacitor to unrelated metal 3) and KLayout 2 of capm.2b_a (1.2 um from a bottom plate
 to other metal 3). The metal 4 bar that joins the top plates now lies over the rout_top bus,
 whose metal 3 is 2.7 um clear of the plates.
+
+## Extracted core in the whole circuit
+
+**The temperature bench read mirror currents by device name.** `benches/tempco.sp` also printed
+the ratio I(M3)/I(M1) from `@m.xdut.xcore.xm1...[id]`. The extracted core keeps the node names
+but not the device names, so every `tempco` run on it failed, and rows `drift_box` and
+`drift_box_mismatch` had no figure (first CI run on the extracted core, 2026-12-25). No row used
+the ratio; it was removed, and the bench reads VREF only.
+
+**Supply rejection at 1 MHz fell below 25 dB on the extracted core.** Stretch row `psrr_1mhz`
+read 25.53 dB at ff_hot on the schematic and 24.66 dB (ff_hot) and 25.01 dB (ss_cold) on the
+extracted core (`signoff run signoff/keiro_vref.toml`, first CI run). The extracted netlist in
+place of the schematic core, with groups of its wire capacitors taken out, located the loss
+(`signoff sim signoff/keiro_vref.toml psrr --corner ff_hot --schematic` on copies): with only the
+capacitors to VSS kept it read 25.85 dB, with those to VDD removed 25.13 dB, without the
+string taps' couplings 24.84 dB, and without VREF's (10.7 fF to code3_b, the top level's
+select line beside the last join) 24.78 dB. The loss is spread over many small couplings from
+the taps and the tree to VDD and to bit lines that sit at VDD in normal mode, so no single wire
+carries it. The filter was raised instead: the same runs with 4 and 8 more plates read 25.29 dB
+and 25.51 dB worst, with start-up at ss_cold 34.2 us and 38.0 us (limit 50 us). The filter is now
+24 plates of 27.5 um (36 pF), the two new rows drawn in the empty space below the first 16, so
+the core's outline and area are unchanged.
