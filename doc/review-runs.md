@@ -4,8 +4,9 @@ These runs support the design review (`doc/design_review.rst`) and do not gate C
 here is from the schematic (`--schematic`: the core's drawn layout is not used). The first four
 sections are repeated by `make review-runs`, which writes each run's output under
 `build/review/`; the last by `make crossings JOBS=6`, under `build/crossings/`. Both were run on
-2026-12-25 at commit 8d42a71 (the crossing run with one local change, to `signoff/pending`, which
-no bench reads).
+2026-12-25, the review runs at commit 8d42a71 and the crossing run at commit 1306f6c, after the
+string-top filter went from 16 to 24 plates. The filter does not enter the review runs' benches
+(loop, release, comparator, op-amp).
 
 ## Loop at ss_cold over the TC code
 
@@ -63,7 +64,7 @@ its output at the copy's vg (T4 of the design review).
 capacitors and ff transistors with high ones, each at 1.6 V and 2.0 V and at -30 C and 100 C; sf
 and fs at (1.6 V, -30 C) and (2.0 V, 100 C). It runs each block's bench (ibias, corner_op,
 release, comparator, loop, opamp) and the whole-circuit search and startup benches at every one,
-with `--samples 0`, and counts a run failed on a bad exit or a missed row. The run took 9 min 31 s
+with `--samples 0`, and counts a run failed on a bad exit or a missed row. The run took 8 min 34 s
 on 6 cores and ended `0 failed`: every row that these benches carry was met at every crossing
 corner. Rows with samples only (`startup_release_margin`, `comparator_offset`,
 `opamp_offset` and the mismatch rows) are left out by `--samples 0`; their benches' figures are
@@ -73,18 +74,18 @@ each corner at that point. The op-amp runs at each corner's own supply and tempe
 
 | corner | search: VREF, code (ideal), error | startup | ibias start-up | dip recovery | loop PM | op-amp A0 | release share, va - vt |
 |---|---|---|---|---|---|---|---|
-| ss_lowrc_1v6_cold | 597.67 mV, 7 (7), 0.40 LSB | 22.4 us | 13.5 us | 6.9 us | 62.5 deg | 81.2 dB | 58 %, 13.9 mV |
-| ss_lowrc_1v6_hot | 602.70 mV, 8 (8), 0.46 LSB | 23.8 us | 13.2 us | 13.3 us | 62.3 deg | 85.0 dB | 35 %, 21.6 mV |
-| ss_lowrc_2v0_cold | 597.63 mV, 7 (7), 0.40 LSB | 20.0 us | 11.7 us | 1.4 us | 63.4 deg | 85.2 dB | 58 %, 12.2 mV |
-| ss_lowrc_2v0_hot | 602.72 mV, 8 (8), 0.47 LSB | 21.7 us | 11.6 us | 13.6 us | 62.5 deg | 86.4 dB | 36 %, 21.8 mV |
-| ff_highrc_1v6_cold | 597.36 mV, 7 (7), 0.45 LSB | 29.2 us | 13.9 us | 16.9 us | 63.6 deg | 81.8 dB | 58 %, 14.6 mV |
-| ff_highrc_1v6_hot | 602.16 mV, 8 (8), 0.37 LSB | 30.8 us | 13.4 us | 19.2 us | 63.6 deg | 83.1 dB | 39 %, 27.9 mV |
-| ff_highrc_2v0_cold | 597.30 mV, 7 (7), 0.46 LSB | 26.9 us | 12.2 us | 15.0 us | 63.8 deg | 83.2 dB | 59 %, 15.7 mV |
-| ff_highrc_2v0_hot | 602.21 mV, 8 (8), 0.38 LSB | 29.5 us | 11.9 us | 19.1 us | 63.8 deg | 83.8 dB | 40 %, 28.8 mV |
-| sf_1v6_cold | 601.80 mV, 8 (8), 0.31 LSB | 25.7 us | 13.8 us | 11.2 us | 64.8 deg | 80.9 dB | 58 %, 13.7 mV |
-| sf_2v0_hot | 601.06 mV, 8 (8), 0.18 LSB | 25.7 us | 11.8 us | 18.5 us | 64.8 deg | 85.4 dB | 37 %, 25.8 mV |
-| fs_1v6_cold | 598.38 mV, 7 (7), 0.28 LSB | 25.4 us | 13.6 us | 17.4 us | 61.1 deg | 82.4 dB | 58 %, 15.2 mV |
-| fs_2v0_hot | 597.44 mV, 7 (7), 0.44 LSB | 24.8 us | 11.6 us | 14.3 us | 61.5 deg | 84.4 dB | 39 %, 27.4 mV |
+| ss_lowrc_1v6_cold | 597.67 mV, 7 (7), 0.40 LSB | 26.8 us | 13.5 us | 9.5 us | 62.5 deg | 81.2 dB | 58 %, 13.9 mV |
+| ss_lowrc_1v6_hot | 602.70 mV, 8 (8), 0.46 LSB | 28.5 us | 13.1 us | 17.5 us | 62.3 deg | 85.0 dB | 35 %, 21.6 mV |
+| ss_lowrc_2v0_cold | 597.63 mV, 7 (7), 0.40 LSB | 24.4 us | 11.7 us | 11.0 us | 63.4 deg | 85.2 dB | 58 %, 12.2 mV |
+| ss_lowrc_2v0_hot | 602.72 mV, 8 (8), 0.47 LSB | 26.4 us | 11.6 us | 17.8 us | 62.5 deg | 86.4 dB | 36 %, 21.8 mV |
+| ff_highrc_1v6_cold | 597.36 mV, 7 (7), 0.45 LSB | 36.8 us | 13.9 us | 17.5 us | 63.6 deg | 81.8 dB | 58 %, 14.6 mV |
+| ff_highrc_1v6_hot | 602.16 mV, 8 (8), 0.37 LSB | 38.9 us | 13.4 us | 23.4 us | 63.6 deg | 83.1 dB | 39 %, 27.9 mV |
+| ff_highrc_2v0_cold | 597.30 mV, 7 (7), 0.46 LSB | 34.5 us | 12.2 us | 9.6 us | 63.8 deg | 83.2 dB | 59 %, 15.7 mV |
+| ff_highrc_2v0_hot | 602.21 mV, 8 (8), 0.38 LSB | 37.6 us | 11.9 us | 23.5 us | 63.8 deg | 83.8 dB | 40 %, 28.8 mV |
+| sf_1v6_cold | 601.80 mV, 8 (8), 0.31 LSB | 31.6 us | 13.8 us | 17.6 us | 64.8 deg | 80.9 dB | 58 %, 13.7 mV |
+| sf_2v0_hot | 601.06 mV, 8 (8), 0.18 LSB | 31.9 us | 11.8 us | 24.6 us | 64.8 deg | 85.4 dB | 37 %, 25.8 mV |
+| fs_1v6_cold | 598.38 mV, 7 (7), 0.28 LSB | 31.3 us | 13.7 us | 23.3 us | 61.1 deg | 82.4 dB | 58 %, 15.2 mV |
+| fs_2v0_hot | 597.44 mV, 7 (7), 0.44 LSB | 31.0 us | 11.6 us | 17.1 us | 61.5 deg | 84.4 dB | 39 %, 27.4 mV |
 
 Limits: search error at most 1 LSB, VREF 588 mV to 612 mV, startup 50 us, ibias start-up 25 us,
 dip recovery 50 us, loop phase margin 50 deg, A0 80 dB. The slow-ramp case (1 ms ramp) read a late
