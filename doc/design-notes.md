@@ -44,14 +44,15 @@ input offset sigma of 1.52 mV against the 0.8 mV budget, with the first-stage lo
 the input pair (160 um2), whose enlargement would add capacitance at va and vt. The trimmed rows do
 not depend on this budget, and the untrimmed sigma is within its stretch limit.
 
-Since the op-amp bench measures at the closed loop's own point (T4 in `doc/design_review.rst`), row
-`opamp_offset` reads 0.62 mV over its 16 samples at tt
-(`signoff sim signoff/keiro_vref.toml ... --schematic -j 8`, all benches, 2026-12-25). The same
-bench with the output sink back at W/L 32/4 also read 0.62 mV, so the sink's change does not set
-it; the draws differ from the old bench's, which had no closed-loop copy. A 64-sample run
+Since the op-amp bench measures at the closed loop's own point (T4 in `doc/design_review.rst`), the
+bench holds a closed-loop copy of the macro, and the copy's devices take part in the mismatch draw.
+The 16 samples of row `opamp_offset` at tt therefore change whenever the core's device list does:
+0.62 mV (schematic, 16-plate filter), 0.80 mV (schematic, 24-plate filter) and 1.08 mV (extracted
+core, first CI run), each from `signoff sim ... --schematic -j 8` over all benches or from
+`signoff run signoff/keiro_vref.toml`. With the output sink back at W/L 32/4 the 16-plate run
+also read 0.62 mV, so the sink does not set it. A 64-sample run
 (`signoff sim signoff/keiro_vref.toml opamp --corner tt --schematic --samples 64 -j 8`) gave
-0.795 mV, at the edge of the 0.8 mV budget: the row is met at its 16 samples, with no margin to
-spare on a larger draw.
+0.795 mV: the offset sigma sits at the 0.8 mV budget, and the stretch row stays on the open list.
 
 **The op-amp bench's open-loop DC point was missed in 2 of 64 mismatch draws.** In the 64-sample
 run above, samples 30 and 45 solved the closed-loop copy but not the servoed open-loop op-amp
