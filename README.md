@@ -30,36 +30,60 @@ the tap half a step below each trial code, so it ends on the code nearest the ta
 
 ## Results
 
-Every figure below is from the schematic (transistor-level SPICE of all five blocks, kit
-devices, estimated wire loads), with the search logic in ngspice through d_cosim where the run
-says so. Nothing is extracted from a layout yet. Each figure comes from
-`signoff run signoff/keiro_vref.toml`, which runs the benches at the three corners: tt (1.8 V,
-27 C), ss_cold (ss, 1.6 V, -30 C, res and cap high) and ff_hot (ff, 2.0 V, 100 C, res and cap
-low). The worst corner is named; `doc/datasheet.md` gives every corner.
+Each row has two figures. **Extracted core**: the bandgap core as extracted from its drawn layout
+(devices and wire capacitance) with the other four blocks as schematics, from
+`signoff run signoff/keiro_vref.toml` as run by `.ci/run` on 2026-12-25. **Schematic**: every
+block as its hand-written schematic (kit devices, junction areas, estimated wire loads), from
+`signoff sim signoff/keiro_vref.toml <every bench> --schematic -j 8` on the same netlists. The
+search logic runs in ngspice through d_cosim. The benches run at three corners: tt (1.8 V, 27 C),
+ss_cold (ss, 1.6 V, -30 C, res and cap high) and ff_hot (ff, 2.0 V, 100 C, res and cap low). The
+worst corner is named; `doc/datasheet.md` gives every corner on the extracted core.
 
-| row | figure | limit | worst result | where |
-|---|---|---|---|---|
-| function_tt | search error | <= 1 LSB | 0.28 LSB (code 7, ideal 7) | tt |
-| function | search error | <= 1 LSB | 0.37 LSB | ff_hot |
-| vref_trimmed | VREF after the search | 588 mV to 612 mV | 597.9 mV to 602.2 mV | ss_cold, ff_hot |
-| vref_trimmed_mismatch | VREF after the search | 588 mV to 612 mV | 597.2 mV to 602.5 mV | tt, 16 samples |
-| search_code | code against ideal code | <= 1 | 0 | every corner |
-| drift_box | box drift, TCTRIM 4, OTRIM 8 | <= 75 ppm/C | 21.7 ppm/C | ss_cold |
-| vref_trimmed_temp | VREF at the code searched at 27 C, -30 C to 100 C | 588 mV to 612 mV | 596.3 mV to 598.9 mV | ff_hot, ss_cold |
-| vref_trimmed_temp_mismatch | the same, mismatch | 588 mV to 612 mV | 595.6 mV to 602.4 mV | tt, 16 samples |
-| drift_box_mismatch | box drift, TCTRIM 4, OTRIM 8, mismatch | <= 75 ppm/C | 32.3 ppm/C | tt, 16 samples |
-| psrr_dc | DC rejection at 1.6 V, -30 C | >= 48 dB | 60.9 dB | ff process |
-| idd_normal | supply current, normal mode | <= 60 uA | 29.3 uA | tt |
-| startup | VREF within 1 % after a 10 us ramp | <= 50 us | 29.1 us | ss_cold |
-| loop_pm | op-amp loop phase margin | >= 50 deg | 59.7 deg | ff_hot |
-| ibias_startup | bias current within 5 % | <= 25 us | 14.3 us | ss_cold |
-| test_isolation | VREF change, VTEST 0 V to VDD | <= 100 uV | below 0.001 uV | every corner |
-| logic_reset | unknown outputs after reset (Icarus) | 0 | 0 | RTL |
-| psrr_1mhz (stretch) | rejection at 1 MHz, 1 pF | >= 25 dB | 25.7 dB | ff_hot |
-| untrimmed_sigma (stretch) | untrimmed sigma/mean | <= 2.5 % | 1.08 % | tt, 30 samples |
-| model_vref | model against transistors | <= 1.5 mV | unmet: no model yet | |
-| logic_bench | logic bench failures | 0 | unmet: no bench yet | |
-| flow_route, flow_setup, flow_hold | OpenROAD flow of the logic | 0, >= 0 ns | unmet: no flow yet | |
+| row | figure | limit | schematic | extracted core | where (extracted) |
+|---|---|---|---|---|---|
+| function_tt | search error | <= 1 LSB | 0.28 LSB | 0.28 LSB (code 7, ideal 7) | tt |
+| function | search error | <= 1 LSB | 0.34 LSB | 0.34 LSB | ff_hot |
+| vref_trimmed | VREF after the search | 588 mV to 612 mV | 598.1 to 602.0 mV | 598.1 to 602.0 mV | ss_cold, ff_hot |
+| vref_trimmed_mismatch | VREF after the search | 588 mV to 612 mV | 597.0 to 602.2 mV | 597.6 to 602.0 mV | tt, 16 samples |
+| search_code | code against ideal code | <= 1 | 0 | 0 | every corner |
+| drift_box | box drift, TCTRIM 4, OTRIM 8 | <= 75 ppm/C | 24.2 ppm/C | 24.3 ppm/C | ss_cold |
+| vref_trimmed_temp | VREF at the code searched at 27 C, -30 C to 100 C | 588 mV to 612 mV | 596.1 to 598.9 mV | 596.1 to 598.9 mV | ff_hot, ss_cold |
+| vref_trimmed_temp_mismatch | the same, mismatch | 588 mV to 612 mV | 595.6 to 602.2 mV | 595.4 to 602.0 mV | tt, 16 samples |
+| drift_box_mismatch | box drift, TCTRIM 4, OTRIM 8, mismatch | <= 75 ppm/C | 34.8 ppm/C | 31.7 ppm/C | tt, 16 samples |
+| psrr_dc | DC rejection at 1.6 V, -30 C | >= 48 dB | 59.4 dB | 59.6 dB | ff process |
+| idd_normal | supply current, normal mode | <= 60 uA | 29.3 uA | 29.3 uA | tt |
+| startup | VREF within 1 % after a 10 us ramp | <= 50 us | 37.0 us | 38.3 us | ss_cold |
+| startup_mismatch | the same, mismatch | <= 50 us | 37.2 us | 39.6 us | ss_cold, 16 samples |
+| startup_dip | recovery after a dip to 1.0 V | <= 50 us | 24.1 us | 25.3 us | tt |
+| startup_slow_ramp | late time after a 1 ms ramp | <= 50 us | 0 us | 0 us | every corner |
+| startup_release_margin | va - vt where the start-up lets go | >= 4 mV | 9.4 mV | 5.4 mV | ss_cold, 16 samples |
+| loop_pm | op-amp loop phase margin | >= 50 deg | 58.8 deg | 57.7 deg | ff_hot |
+| loop_pm_cold_2v0 | the same at 2.0 V, -30 C | >= 50 deg | 58.8 deg | 57.7 deg | ff process |
+| ibias_startup | bias current within 5 % | <= 25 us | 14.3 us | 14.3 us | ss_cold |
+| test_isolation | VREF change, VTEST 0 V to VDD | <= 100 uV | below 0.001 uV | below 0.001 uV | every corner |
+| test_isolation_edges | VREF excursion, VTEST edges | <= 100 uV | 0.3 uV | 4.9 uV | ff_hot |
+| opamp_gain | op-amp A0 at its loop's point, 1.6 V, -30 C | >= 80 dB | 81.5 dB | 81.6 dB | ss process |
+| opamp_supply | op-amp supply sensitivity | <= 0.2 mV/V | 0.097 mV/V | 0.097 mV/V | ss process |
+| tree_overdrive_r1, tree_overdrive_rout | tree switch overdrive | >= 0.1 V | 0.107 V, 0.290 V | 0.107 V, 0.290 V | ss_cold |
+| comparator_decision, _645 | decision time at 0.5 mV | <= 1000 ns | 8.9 ns | 8.9 ns | ss_cold |
+| comparator_offset | offset three sigma | <= 1.5 mV | 1.18 mV | 1.18 mV | tt, 16 samples |
+| comparator_off_current | comparator off current | <= 10 nA | 0.038 nA | 0.038 nA | ff_hot |
+| logic_reset | unknown outputs after reset (Icarus) | 0 | 0 | 0 | RTL |
+| psrr_1mhz (stretch) | rejection at 1 MHz, 1 pF | >= 25 dB | 26.7 dB | 25.5 dB | ss_cold |
+| untrimmed_sigma (stretch) | untrimmed sigma/mean | <= 2.5 % | 1.15 % | 1.02 % | tt, 30 samples |
+| opamp_offset (stretch) | op-amp input offset sigma | <= 0.8 mV | 0.80 mV, missed | 0.88 mV, missed | tt, 16 samples |
+| model_vref | model against transistors | <= 1.5 mV | unmet: no model yet | | |
+| logic_bench | logic bench failures | 0 | unmet: no bench yet | | |
+| flow_route, flow_setup, flow_hold | OpenROAD flow of the logic | 0, >= 0 ns | unmet: no flow yet | | |
+
+The extracted core's own configuration, `signoff/bgr_core.toml`, checks the drawn core alone: zero
+DRC errors (Magic, and KLayout on one thread), an LVS match, and row `tap_settle` (the output tap
+settling to 0.5 mV after a code step from 7 to 8, at most 1000 ns) at 63.3 ns (tt), 63.0 ns
+(ss_cold) and 58.6 ns (ff_hot) on the extracted core against 62.1, 65.2 and 57.7 ns on the
+schematic (`signoff sim signoff/bgr_core.toml core_step --schematic`). The drawn core measures
+379.8 um by 203.7 um (77,371 um2):
+
+![Drawn bandgap core](doc/plots/bgr_core_layout.png)
 
 Open items are listed in `signoff/pending`, which CI prints. Design failures met on the way, with
 their fixes, are in `doc/design-notes.md`, and the review of the plan is in
@@ -83,6 +107,11 @@ Draw the bandgap core with Magic (`magic` on the path) and check it. The layout 
 
     make layout
     signoff run signoff/bgr_core.toml --only drc,lvs,pex
+
+Two longer runs stay out of CI and record their results, failures too, in `doc/review-runs.md`:
+`make review-runs` (the review's loop, release, comparator and op-amp runs) and `make crossings`
+(every block's bench and the whole-circuit search and start-up at twelve crossing corners of
+process, passives, supply and temperature; about 9 minutes on 6 cores with `JOBS=6`).
 
 Run the tests exactly as CI does. This installs what is missing, builds everything, runs the unit
 tests and signs off every configuration in `signoff/`:

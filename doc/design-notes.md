@@ -47,8 +47,8 @@ not depend on this budget, and the untrimmed sigma is within its stretch limit.
 Since the op-amp bench measures at the closed loop's own point (T4 in `doc/design_review.rst`), the
 bench holds a closed-loop copy of the macro, and the copy's devices take part in the mismatch draw.
 The 16 samples of row `opamp_offset` at tt therefore change whenever the core's device list does:
-0.62 mV (schematic, 16-plate filter), 0.80 mV (schematic, 24-plate filter) and 1.08 mV (extracted
-core, first CI run), each from `signoff sim ... --schematic -j 8` over all benches or from
+0.62 mV (schematic, 16-plate filter), 0.80 mV (schematic, 24-plate filter), 1.08 mV (extracted
+core, 16 plates) and 0.88 mV (extracted core, 24 plates), each from `signoff sim ... --schematic -j 8` over all benches or from
 `signoff run signoff/keiro_vref.toml`. With the output sink back at W/L 32/4 the 16-plate run
 also read 0.62 mV, so the sink does not set it. A 64-sample run
 (`signoff sim signoff/keiro_vref.toml opamp --corner tt --schematic --samples 64 -j 8`) gave
@@ -309,3 +309,11 @@ carries it. The filter was raised instead: the same runs with 4 and 8 more plate
 and 25.51 dB worst, with start-up at ss_cold 34.2 us and 38.0 us (limit 50 us). The filter is now
 24 plates of 27.5 um (36 pF), the two new rows drawn in the empty space below the first 16, so
 the core's outline and area are unchanged.
+
+**The start-up's release margin is smaller on the extracted core.** Row `startup_release_margin`
+(at least 4 mV over 16 samples at ss_cold) read 9.4 mV at worst on the schematic and 5.4 mV
+(sample 2) on the extracted core, in the runs behind the README's results table. The row is met.
+The release bench is a DC sweep, where the extracted wire capacitance does not act; the extracted
+core lists its devices differently (each mirror device as two halves, the strings as units), so
+its 16 draws are other draws than the schematic's. The drop has not been traced further, and it
+is the extracted core's smallest margin against a binding row.
