@@ -314,6 +314,6 @@ the core's outline and area are unchanged.
 (at least 4 mV over 16 samples at ss_cold) read 9.4 mV at worst on the schematic and 5.4 mV
 (sample 2) on the extracted core, in the runs behind the README's results table. The row is met.
 The release bench is a DC sweep, where the extracted wire capacitance does not act; the extracted
-core lists its devices differently (each mirror device as two halves, the strings as units), so
-its 16 draws are other draws than the schematic's. The drop has not been traced further, and it
+core lists its devices differently (each W = 30 um mirror device of the schematic as two drawn
+halves of 15 um, in another order), so its 16 draws are other draws than the schematic's. The drop has not been traced further, and it
 is the extracted core's smallest margin against a binding row.
