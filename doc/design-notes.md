@@ -96,7 +96,8 @@ M3's gate to the supply, and the ripple current of M3 reached the tap through th
 attempts with a MIM capacitor on the string's top node, where it filters the ripple without
 loading the taps that the search switches, measured at the `psrr` bench's corners:
 10 pF gave 22.0 dB at ss_cold; 20 pF gave 24.8 dB at ff_hot and 25.5 dB at ss_cold; 24 pF
-(110 um by 110 um) gave 25.7 dB at ff_hot and 26.1 dB at ss_cold, and was kept. The start-up then
+(110 um by 110 um) gave 25.7 dB at ff_hot and 26.1 dB at ss_cold, and was kept (later raised to
+36 pF for the extracted core; see the last section). The start-up then
 takes 29 us instead of 17 us at ss_cold, within its 50 us.
 
 **A DC sweep point needed ngspice's transient fallback in one mismatch sample.** The search
