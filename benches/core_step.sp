@@ -31,6 +31,13 @@ RH h_s h {rdrv}
 * core
 XDUT vdd 0 vg va vt vb vref c0 c1 c2 c3 h tc0 tc1 tc2 bgr_core
 
+* Next stage on va and vt: the op-amp's input pair, as in the macro (inp on vt, inn on va), with
+* the 1 uA that the bias block gives it. Its output is left free, since the gate source above
+* stands for it.
+.include spice/opamp.spice
+IOA vdd oa_ib 1u
+XOA vdd 0 vt va oa_out oa_ib vdd opamp
+
 * VREF load, a CMOS input and 1 pF
 CL vref 0 1p
 XLN lo vref 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

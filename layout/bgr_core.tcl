@@ -230,9 +230,17 @@ vwire metal1 $x_vss_right -92.4 $y_strap_vss 1.0
 # +1 below); d is the distance from y0 toward the input.
 proc ypos {y0 f d} { return [expr {$y0 - $f * $d}] }
 
+# Gate contact rows of the nfet and the pfet of a pair: each keeps only the row
+# on its side away from the pair's junction
+proc contact_rows {f} {
+    if {$f < 0} {
+        return [list {topc 1 botc 0} {topc 0 botc 1}]
+    }
+    return [list {topc 0 botc 1} {topc 1 botc 0}]
+}
+
 proc tgate {name x0 y0 f} {
-    set n_c [expr {$f < 0 ? {topc 1 botc 0} : {topc 0 botc 1}}]
-    set p_c [expr {$f < 0 ? {topc 0 botc 1} : {topc 1 botc 0}}]
+    lassign [contact_rows $f] n_c p_c
     device sky130_fd_pr__nfet_01v8_lvt ${name}_n $x0 [ypos $y0 $f 3.45] {1.215 2.63} \
         w 4 l 1 nf 1 {*}$n_c
     device sky130_fd_pr__pfet_01v8_lvt ${name}_p $x0 [ypos $y0 $f -3.45] {0.89 2.655} \
@@ -252,8 +260,7 @@ proc tgate {name x0 y0 f} {
 # Inverter with its nfet on the input side; gate on a metal 1 loop at x - 0.9,
 # output on the drain strip at x + 0.22
 proc inverter {name x y0 f} {
-    set n_c [expr {$f < 0 ? {topc 1 botc 0} : {topc 0 botc 1}}]
-    set p_c [expr {$f < 0 ? {topc 0 botc 1} : {topc 1 botc 0}}]
+    lassign [contact_rows $f] n_c p_c
     device sky130_fd_pr__nfet_01v8 ${name}_n $x [ypos $y0 $f 5.24] {0.79 0.84} \
         w 0.42 l 0.15 nf 1 {*}$n_c
     device sky130_fd_pr__pfet_01v8 ${name}_p $x [ypos $y0 $f -5.03] {0.79 1.075} \

@@ -18,7 +18,7 @@ XMH n1 run VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 
 
 * second stage
 XM5 out n1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 8 x XM4 at 4 uA, no systematic offset
-XM6 out ib VSS VSS sky130_fd_pr__nfet_01v8 w=52 l=8 ad=15.08 as=15.08 pd=104.58 ps=104.58 $ 4 uA sink, L 8 for output resistance at the low vg of 1.6 V and -30 C
+XM6 out ib VSS VSS sky130_fd_pr__nfet_01v8 w=52 l=8 ad=15.08 as=15.08 pd=104.58 ps=104.58 $ 4 uA sink, L 8 for output resistance at the low vg of 1.6 V and -30 C, W 52 keeps the systematic offset near 0.28 mV as 32/4 did
 
 * Miller compensation
 XRZ out nz VSS sky130_fd_pr__res_high_po w=1.41 l=28.7 $ about 6.9 kOhm, zero moved to the left half plane, kit width 1.41 um
