@@ -105,25 +105,15 @@ def write_curve(path, code, vrefs):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def main():
-    started = time.monotonic()
-    env = search.environment()
-    folder = Path(env["SIGNOFF_DIR"])
-    vdd = search.number(env["SIGNOFF_VDD"], "SIGNOFF_VDD")
-    corner = os.environ.get("SIGNOFF_CORNER", "?")
-    seed = os.environ.get("SIGNOFF_SEED") or "none"
-    header = Path(env["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(env["SIGNOFF_NETLIST"]).resolve()
-    if not search.COSIM.is_file():
-        raise BenchError(f"no logic library {search.COSIM}: run make cosim")
+def trimmed_curve(folder, header, netlist, vdd, label="trim_temp"):
+    """Search at 27 C, hold the code and sweep temperature; return the code and the curve."""
+    folder = Path(folder)
 
     # Search at 27 C
     search_header = folder / "header_search.spice"
     write_search_header(search_header, header)
     deck = folder / "search.sp"
     search.write_deck(deck, search_header, netlist, vdd, SEARCH_TEMP)
-    print(f"trim_temp: {corner} at {vdd} V, mismatch seed {seed}, searching at {SEARCH_TEMP:g} C",
-          flush=True)
     check_search_temperature(search.run_ngspice(deck, folder / "search.log", folder))
     vrefs = search.parse_sweep(search.read_wrdata(folder / "sweep.dat", "v-sweep", search.SWEEP_SAVED),
                                vdd)
@@ -131,16 +121,35 @@ def main():
                                   vdd)
     code = result["code"]
     ideal = search.pick_ideal_code(vrefs)
-    print(f"trim_temp: DONE rose at {result['done_rise'] * 1e6:.2f} us on code {code} "
+    print(f"{label}: DONE rose at {result['done_rise'] * 1e6:.2f} us on code {code} "
           f"(ideal {ideal}), VREF {result['vref'] * 1e3:.3f} mV", flush=True)
 
     # Sweep temperature with the code held
     deck = folder / "temperature.sp"
     write_temperature_deck(deck, search_header, netlist, vdd, code)
-    print(f"trim_temp: sweeping {TEMP_START:g} C to {TEMP_STOP:g} C on code {code}", flush=True)
+    print(f"{label}: sweeping {TEMP_START:g} C to {TEMP_STOP:g} C on code {code}", flush=True)
     search.run_ngspice(deck, folder / "temperature.log", folder, TEMP_END_MARK)
     legs = [search.read_wrdata(folder / name, "temp-sweep", TEMP_SAVED) for name in (COLD_LEG, HOT_LEG)]
     curve = parse_temperature_sweep(join_legs(*legs), code, vdd)
+    return {"code": code, "ideal": ideal, "vref_search": result["vref"], "sweep": vrefs,
+            "curve": curve}
+
+
+def main():
+    started = time.monotonic()
+    env = search.environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    vdd = search.number(env["SIGNOFF_VDD"], "SIGNOFF_VDD")
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    seed = os.environ.get("SIGNOFF_SEED") or "none"
+    if not search.COSIM.is_file():
+        raise BenchError(f"no logic library {search.COSIM}: run make cosim")
+
+    print(f"trim_temp: {corner} at {vdd} V, mismatch seed {seed}, searching at {SEARCH_TEMP:g} C",
+          flush=True)
+    trimmed = trimmed_curve(folder, Path(env["SIGNOFF_HEADER"]).resolve(),
+                            Path(env["SIGNOFF_NETLIST"]).resolve(), vdd)
+    code, ideal, curve = trimmed["code"], trimmed["ideal"], trimmed["curve"]
     write_curve(folder / CURVE, code, curve)
     for temp, vref in zip(sweep_temperatures(), curve):
         print(f"trim_temp: {temp:6g} C  {vref * 1e3:.3f} mV")
@@ -148,7 +157,7 @@ def main():
     # Print the figures
     print(f"code = {code}")
     print(f"code_err = {abs(code - ideal)}")
-    print(f"vref_search_mv = {result['vref'] * 1e3:.6g}")
+    print(f"vref_search_mv = {trimmed['vref_search'] * 1e3:.6g}")
     for vref in curve:
         print(f"vref_mv = {vref * 1e3:.6g}")
     print(f"err_mv = {max(abs(vref - search.VTEST) for vref in curve) * 1e3:.6g}")
