@@ -20,7 +20,7 @@ CONFIG  := signoff/keiro_vref.toml
 PYTHON  ?= python3
 
 .PHONY: all cosim cosim-search logic-random logic-sweep test check search-tt \
-        review-runs crossings layout layout-plot clean
+        review-runs crossings layout layout-plot logic flow clean
 
 all: cosim layout
 
@@ -55,6 +55,14 @@ layout-plot: layout
 # Crossing corners, run once outside CI (results in doc/review-runs.md)
 crossings: cosim
 	./scripts/crossings.sh
+
+# Run the logic bench around the model
+logic:
+	bash benches/logic.sh
+
+# Route the search logic through the OpenROAD flow and time both corners
+flow:
+	bash flow/run.sh
 
 # Build the d_cosim library
 # vlnggen names its library after a .v source only. With .sv sources ngspice-45
@@ -110,4 +118,4 @@ logic-sweep: $(RANDOM_DIR)/reset_tb
 	grep -q '^reset_tb result: .* 0 failed$$' $(RANDOM_DIR)/sweep.log
 
 clean:
-	rm -rf $(COSIM_DIR) $(RANDOM_DIR) build/reset build/layout
+	rm -rf $(COSIM_DIR) $(RANDOM_DIR) build/reset build/layout build/logic build/flow

@@ -14,3 +14,11 @@ Every file here is written by the project. None is hand-edited unless the table 
 | search_tranop.log | the log of an earlier search bench run whose operating point fell back to ngspice's transient op |
 | search_truncated.log | the first 200 lines of search_tt.log |
 | trim_temp_cold.dat, trim_temp_hot.dat | the two temperature legs of a trim_temp bench run at tt (`signoff sim signoff/keiro_vref.toml trim_temp --corner tt --samples 0`) |
+| flow_run_slow.rpt, flow_run_fast.rpt | cut from the two timing reports of a flow bench run (`bash flow/run.sh`): header, worst setup and hold slack, the first path of each |
+| flow_route.json, flow_final.json | keys cut from the route and final metrics of the same run |
+| flow_swap_slow.rpt, flow_swap_fast.rpt | hand-written reports with negative slacks, worst setup at fast and worst hold at slow |
+| flow_garbled.rpt | copy of flow_run_slow.rpt with the hold slack garbled |
+| flow_no_hold.rpt | flow_run_slow.rpt cut before its hold section |
+| flow_unconstrained.rpt | flow_swap_slow.rpt with both slacks INF, as OpenSTA prints them for an unconstrained design |
+| flow_route_violations.json, flow_route_no_total.json | hand-written route metrics, one with 3 violations and one without the final count |
+| logic_params_garbled.txt | hand-written parameter file with a garbled line, for tests/test_logic.py |
