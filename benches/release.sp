@@ -33,20 +33,38 @@ RH h_s h {rdrv}
 
 * mirror gate forced, from zero current up past the working point
 VG vg 0 {vdd}
-.dc VG {vdd-0.3} {vdd-1.5} -2m
 .option itl2=500
+.csparam vstart={vdd-0.9}
+.csparam vstop={vdd-1.5}
+.csparam vhalf={vdd/2}
 
 .control
-run
+* Sweep the gate coarsely to find the release and the working point. The sweep starts at
+* VDD - 0.9 V, below the release current at every corner.
+dc VG $&vstart $&vstop -10m
 let ibr = -i(vddc)/3*1e6
 let dv = (v(va) - v(vt))*1000
-meas dc vg_release when v(va)=v(xstart.vd) cross=1
+meas dc vg_coarse when v(run)=$&vhalf cross=1
 meas dc vg_work when dv=0 cross=last
-meas dc i_release find ibr at=vg_release
 meas dc i_work find ibr at=vg_work
-meas dc dv_release_mv find dv at=vg_release
 meas dc dv_peak_mv max dv
-let release_fraction = i_release/i_work
+
+* Sweep again in 1 mV steps around the release. The sweep starts 20 mV of gate above it, outside
+* the detector's hysteresis, so that its first point cannot land in the released state.
+let fine_start = vg_coarse + 0.02
+let fine_stop = vg_coarse - 0.01
+dc VG $&fine_start $&fine_stop -1m
+let ibr = -i(vddc)/3*1e6
+let dv = (v(va) - v(vt))*1000
+
+* release where the detector's output really flips, its own offset included
+meas dc vg_release when v(run)=$&vhalf cross=1
+meas dc i_release find ibr at=vg_release
+meas dc dv_release_mv find dv at=vg_release
+meas dc va_release find v(va) at=vg_release
+meas dc vg_ideal when v(va)=v(xstart.vd) cross=1
+meas dc dv_ideal_mv find dv at=vg_ideal
+let release_fraction = i_release/dc1.i_work
 echo "release_fraction = $&release_fraction"
 .endc
 .end

@@ -31,6 +31,12 @@ TRAN_SAVED = ["v(vref)", "v(code3_o)", "v(code2_o)", "v(code1_o)", "v(code0_o)",
               "v(strobe_o)", "v(done_o)", "v(cmp)", "v(xdut.vg)", "v(xdut.va)"]
 END_MARK = "search deck finished"
 
+# Start-up run of the normal-mode circuit, whose end state starts the code sweep
+START_SAVED = ["v(xdut.vg)", "v(xdut.va)", "v(xdut.vt)", "v(xdut.vb)", "v(xdut.xibias.vgn)",
+               "v(xdut.xibias.vgp)", "v(xdut.xopamp.n1)", "v(xdut.xopamp.n1d)"]
+START_STOP = 39e-6
+START_END_MARK = "start-up deck finished"
+
 # ngspice lines that void a run
 LOG_FAILURES = re.compile(r"Transient op started|Transient op failed|source stepping failed|"
                           r"no convergence|iteration limit|Timestep too small|"
@@ -196,10 +202,9 @@ def us(seconds):
     return f"{seconds * 1e6:.6g}u"
 
 
-def deck_netlist(title, header, netlist, vdd, temp):
+def deck_netlist(title, header, netlist, vdd, temp, vtest=VTEST, guesses=None):
     """Return the lines of the search deck up to its control block."""
     ties = ["vdd" if (TCTRIM >> bit) & 1 else "0" for bit in range(3)]
-    vbe = 0.70 - 1.7e-3 * (temp - 27)
     lines = f"""{title}
 .include {header}
 .include {netlist}
@@ -217,7 +222,7 @@ VSTART start_s 0 PWL(0 0 {us(T_START)} 0 {us(T_START + 50e-9)} {{vdd}} {us(T_STA
 RSTART start_s start 1k
 VCLK clk_s 0 PULSE(0 {{vdd}} 5u 50n 50n 4.95u 10u)
 RCLK clk_s clk 1k
-VVTEST vtest_s 0 {VTEST}
+VVTEST vtest_s 0 {vtest:.6g}
 RVTEST vtest_s vtest 1k
 
 * TCTRIM and OTRIM tied through 1 kOhm
@@ -274,21 +279,61 @@ XLP vref_lo vref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 XCN cmp_lo cmp 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCP cmp_lo cmp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=1.84 ps=1.84
 
-* Start the sweep's first code near its solution, with va, vt and vb at the VBE of
-* this temperature and the start-up released. Each later code starts from the
-* one before. With the core nodes alone, gmin and source stepping missed the
-* point in one mismatch draw (tt sample 15), so the bias gates and the op-amp's
-* first stage are set too.
-.nodeset v(xdut.vg)={{vdd-1.2}} v(xdut.va)={vbe:.3f} v(xdut.vt)={vbe:.3f} v(xdut.vb)={vbe:.3f}
-+ v(xdut.run)={{vdd}} v(xdut.xstart.hold)=0
-+ v(xdut.xibias.vgn)=0.53 v(xdut.xibias.vgp)={{vdd-0.77}}
-+ v(xdut.xopamp.n1)={{vdd-0.64}} v(xdut.xopamp.n1d)={{vdd-0.6}}
 """.splitlines()
+    if guesses is not None:
+        lines += nodeset_lines(vdd, guesses)
     return lines
 
 
-def write_deck(path, header, netlist, vdd, temp):
-    lines = deck_netlist("* Whole-circuit trim search at one corner", header, netlist, vdd, temp)
+def nodeset_lines(vdd, guesses):
+    """Return the .nodeset of the first DC point from a start-up run's end state."""
+    missing = [node for node in START_SAVED if node not in guesses]
+    if missing:
+        raise BenchError(f"start-up guesses lack {', '.join(missing)}")
+    lines = ["",
+             "* Start the first DC point from the end state of the normal-mode start-up run, with",
+             "* the start-up released. Fixed guesses missed the point at some supplies, temperatures",
+             "* and test-pin levels, where gmin and source stepping then failed."]
+    values = [f"{node}={guesses[node]:.6g}" for node in START_SAVED]
+    values[4:4] = [f"v(xdut.run)={vdd:g}", "v(xdut.xstart.hold)=0"]
+    lines.append(".nodeset " + " ".join(values[:4]))
+    lines += ["+ " + " ".join(values[4:7]), "+ " + " ".join(values[7:])]
+    return lines
+
+
+def write_start_deck(path, header, netlist, vdd, temp, vtest=VTEST):
+    """Write the start-up run: the supply ramps from 0 V with TEST_EN low, as in the search."""
+    lines = deck_netlist("* Normal-mode start-up ahead of the code sweep", header, netlist, vdd, temp,
+                         vtest)
+    lines += f"""
+.control
+save {' '.join(START_SAVED)}
+tran {T_MAX_STEP * 1e9:g}n {us(START_STOP)} 0 {T_MAX_STEP * 1e9:g}n
+set wr_singlescale
+set wr_vecnames
+wrdata start.dat {' '.join(START_SAVED)}
+echo "{START_END_MARK}"
+.endc
+.end
+""".splitlines()
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def start_guesses(folder, header, netlist, vdd, temp, vtest=VTEST):
+    """Run the normal-mode start-up and return its end state as DC guesses."""
+    folder = Path(folder)
+    deck = folder / "start.sp"
+    write_start_deck(deck, header, netlist, vdd, temp, vtest)
+    run_ngspice(deck, folder / "start.log", folder, START_END_MARK)
+    waves = read_wrdata(folder / "start.dat", "time", START_SAVED)
+    if waves["time"][-1] < START_STOP * (1 - 1e-6):
+        raise BenchError(f"start-up run stopped at {waves['time'][-1] * 1e6:.3f} us")
+    return {node: waves[node][-1] for node in START_SAVED}
+
+
+def write_deck(path, header, netlist, vdd, temp, vtest=VTEST, guesses=None):
+    lines = deck_netlist("* Whole-circuit trim search at one corner", header, netlist, vdd, temp, vtest,
+                         guesses)
     lines += f"""
 .control
 * sweep the output code in normal mode
@@ -329,6 +374,17 @@ def run_ngspice(deck, log, folder, end_mark=END_MARK):
     return text
 
 
+def test_pin_level():
+    """Return the test-pin level in volts, 600 mV unless the row sets vtest."""
+    text = os.environ.get("SIGNOFF_VTEST")
+    if text is None:
+        return VTEST
+    level = number(text, "SIGNOFF_VTEST")
+    if not 0.3 < level < 0.9:
+        raise BenchError(f"SIGNOFF_VTEST {text} V lies outside 0.3 V to 0.9 V")
+    return level
+
+
 def environment():
     names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
     missing = [name for name in names if not os.environ.get(name)]
@@ -345,23 +401,28 @@ def main():
     temp = number(env["SIGNOFF_TEMP"], "SIGNOFF_TEMP")
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     seed = os.environ.get("SIGNOFF_SEED") or "none"
+    vtest = test_pin_level()
     if not COSIM.is_file():
         raise BenchError(f"no logic library {COSIM}: run make cosim")
     if not TOP.is_file():
         raise BenchError(f"no macro top {TOP}")
 
-    # Simulate
-    deck = folder / "search.sp"
-    write_deck(deck, Path(env["SIGNOFF_HEADER"]).resolve(), Path(env["SIGNOFF_NETLIST"]).resolve(),
-               vdd, temp)
-    print(f"search: {corner} at {vdd} V and {temp} C, mismatch seed {seed}, running {deck.name}",
+    # Start the circuit in normal mode, then sweep and search from its end state
+    header = Path(env["SIGNOFF_HEADER"]).resolve()
+    netlist = Path(env["SIGNOFF_NETLIST"]).resolve()
+    print(f"search: normal-mode start-up to {START_STOP * 1e6:g} us for the sweep's first point",
           flush=True)
+    guesses = start_guesses(folder, header, netlist, vdd, temp, vtest)
+    deck = folder / "search.sp"
+    write_deck(deck, header, netlist, vdd, temp, vtest, guesses)
+    print(f"search: {corner} at {vdd} V and {temp} C, test pin at {vtest * 1e3:g} mV, "
+          f"mismatch seed {seed}, running {deck.name}", flush=True)
     run_ngspice(deck, folder / "search.log", folder)
 
     # Read the sweep
     vrefs = parse_sweep(read_wrdata(folder / "sweep.dat", "v-sweep", SWEEP_SAVED), vdd)
     lsb = lsb_of(vrefs)
-    ideal = pick_ideal_code(vrefs)
+    ideal = pick_ideal_code(vrefs, vtest)
     if any(b <= a for a, b in zip(vrefs, vrefs[1:])):
         print("search: note, VREF is not monotonic in the code")
 
@@ -385,7 +446,7 @@ def main():
         "code": result["code"],
         "ideal_code": ideal,
         "code_err": abs(result["code"] - ideal),
-        "target_err_lsb": target_error_lsb(result["vref"], lsb),
+        "target_err_lsb": target_error_lsb(result["vref"], lsb, vtest),
         "done": 1,
         "lsb_mv": lsb * 1e3,
     }

@@ -10,14 +10,30 @@ VDD vdd 0 {vdd}
 
 .control
 save v(vref)
-dc temp -30 100 5
-wrdata tempco.dat v(vref)
-let vmax = vecmax(v(vref))
-let vmin = vecmin(v(vref))
-let vavg = mean(v(vref))
+
+* Sweep out from 25 C in two legs, each point starting from its neighbour. A single sweep from
+* -30 C starts far from the guesses and needed gmin and source stepping at many points.
+dc temp 25 -30 -5
+let cold = v(vref)
+wrdata tempco_cold.dat v(vref)
+dc temp 25 100 5
+let hot = v(vref)
+wrdata tempco_hot.dat v(vref)
+
+* box over both legs, 25 C counted once
+let cold = dc1.cold
+let vmax = vecmax(cold)
+let vmin = vecmin(cold)
+if vecmax(hot) > vmax
+  let vmax = vecmax(hot)
+end
+if vecmin(hot) < vmin
+  let vmin = vecmin(hot)
+end
+let vavg = (mean(cold)*length(cold) + mean(hot)*length(hot) - hot[0])/(length(cold) + length(hot) - 1)
 let box_ppm = (vmax - vmin)/vavg/130*1e6
-let vref_cold_mv = v(vref)[0]*1000
-let vref_hot_mv = v(vref)[length(v(vref))-1]*1000
+let vref_cold_mv = cold[length(cold)-1]*1000
+let vref_hot_mv = hot[length(hot)-1]*1000
 let vref_max_mv = vmax*1000
 let vref_min_mv = vmin*1000
 echo "box_ppm = $&box_ppm"

@@ -44,9 +44,9 @@ def check_search_temperature(text):
         raise BenchError(f"search.log: analyses ran at {temps} C, not {SEARCH_TEMP:g} C alone")
 
 
-def write_temperature_deck(path, header, netlist, vdd, code):
+def write_temperature_deck(path, header, netlist, vdd, code, guesses):
     lines = search.deck_netlist("* Trimmed VREF over temperature at one corner", header, netlist,
-                                vdd, SEARCH_TEMP)
+                                vdd, SEARCH_TEMP, guesses=guesses)
     lines += f"""
 * Tighten reltol to 1e-5, as in the tempco deck, so that the curve has no steps
 .option itl1=500 itl2=500 reltol=1e-5
@@ -112,8 +112,10 @@ def trimmed_curve(folder, header, netlist, vdd, label="trim_temp"):
     # Search at 27 C
     search_header = folder / "header_search.spice"
     write_search_header(search_header, header)
+    print(f"{label}: normal-mode start-up at {SEARCH_TEMP:g} C for the first DC point", flush=True)
+    guesses = search.start_guesses(folder, search_header, netlist, vdd, SEARCH_TEMP)
     deck = folder / "search.sp"
-    search.write_deck(deck, search_header, netlist, vdd, SEARCH_TEMP)
+    search.write_deck(deck, search_header, netlist, vdd, SEARCH_TEMP, guesses=guesses)
     check_search_temperature(search.run_ngspice(deck, folder / "search.log", folder))
     vrefs = search.parse_sweep(search.read_wrdata(folder / "sweep.dat", "v-sweep", search.SWEEP_SAVED),
                                vdd)
@@ -126,7 +128,7 @@ def trimmed_curve(folder, header, netlist, vdd, label="trim_temp"):
 
     # Sweep temperature with the code held
     deck = folder / "temperature.sp"
-    write_temperature_deck(deck, search_header, netlist, vdd, code)
+    write_temperature_deck(deck, search_header, netlist, vdd, code, guesses)
     print(f"{label}: sweeping {TEMP_START:g} C to {TEMP_STOP:g} C on code {code}", flush=True)
     search.run_ngspice(deck, folder / "temperature.log", folder, TEMP_END_MARK)
     legs = [search.read_wrdata(folder / name, "temp-sweep", TEMP_SAVED) for name in (COLD_LEG, HOT_LEG)]

@@ -42,11 +42,13 @@ module keiro_vref_model #(
     real sol_i1, sol_iq1, sol_iq2, sol_va, sol_vt, sol_vb;
 
     localparam int NKEYS = 15;
+    localparam int Q2_STEPS = 60;
+    localparam int LEG_STEPS = 56;
 
     bit             loaded = 1'b0;
     bit [NKEYS-1:0] seen;
     real            values [NKEYS];
-    bit             refresh = 1'b0;
+    int             refresh = 0;
 
     // Load the parameter file
     // A model without its parameters has no meaning, so every failure here stops the run.
@@ -138,17 +140,21 @@ module keiro_vref_model #(
     endfunction
 
     // Q2 current where VBE2 + IQ2 R1 meets the tap voltage
+    // Newton in ln(I) from I = v_tap / r1, which lies above the root. The function is convex
+    // and rising in ln(I), so the steps fall monotonically onto the root.
     function automatic real q2_current(input real v_tap, input real r1, input real t_c);
-        real lo, hi, mid;
-        lo = 1e-18;
-        hi = v_tap / r1;
-        if (!(hi > lo)) return 0.0;
-        repeat (80) begin
-            mid = $sqrt(lo * hi);
-            if (vbe(mid, t_c, ratio_eff) + mid * r1 > v_tap) hi = mid;
-            else                                             lo = mid;
+        real x, step, i, n_vt, ln_is;
+        if (!(v_tap > 0.0)) return 0.0;
+        n_vt  = ideality * K_OVER_Q * (t_c + KELVIN);
+        ln_is = $ln(ratio_eff * sat_current(t_c));
+        x = $ln(v_tap / r1);
+        for (int k = 0; k < Q2_STEPS; k++) begin
+            i = $exp(x);
+            step = (n_vt * (x - ln_is) + i * r1 - v_tap) / (n_vt + i * r1);
+            x = x - step;
+            if (step < 1e-13 && step > -1e-13) break;
         end
-        return $sqrt(lo * hi);
+        return $exp(x);
     endfunction
 
     // Leg b current less the mirror's copy of leg a, for a given Q1 current
@@ -168,27 +174,40 @@ module keiro_vref_model #(
         return i2 - i1 * (1.0 + mirror_e2);
     endfunction
 
-    // Solve the core and return the tap voltage
+    // Solve the core for leg a's current
     // Below the working point leg b carries more than the mirror's copy of leg a, above it
-    // less; the zero-current state lies below the bracket.
-    function automatic real solve_vref(input real t_c, input real v_dd, input int tc,
-                                       input int out_code, input int half_bit);
-        real lo, hi, mid, i3, rtap;
-        lo = 1e-9;
+    // less; the zero-current state lies below the bracket. The bracket starts at 0.1 uA,
+    // because with 3 mV of op-amp offset a second crossing appears near 10 nA.
+    function automatic real solve_core(input real t_c, input int tc);
+        real lo, hi, mid;
+        lo = 1e-7;
         hi = 1e-4;
         if (leg_error(lo, t_c, tc) <= 0.0 || leg_error(hi, t_c, tc) >= 0.0) begin
             $error("keiro_vref_model: no working point at %0.2f C and TC code %0d", t_c, tc);
             return 0.0;
         end
-        repeat (80) begin
+        repeat (LEG_STEPS) begin
             mid = $sqrt(lo * hi);
             if (leg_error(mid, t_c, tc) > 0.0) lo = mid;
             else                               hi = mid;
         end
         void'(leg_error($sqrt(lo * hi), t_c, tc));
-        i3   = sol_i1 * (1.0 + mirror_e3 + part_mirror) * (1.0 + mirror_g_per_v * (v_dd - mirror_vdd_v));
+        return sol_i1;
+    endfunction
+
+    // Tap voltage from leg a's current
+    function automatic real tap_voltage(input real i1, input real t_c, input real v_dd,
+                                        input int out_code, input int half_bit);
+        real i3, rtap;
+        i3   = i1 * (1.0 + mirror_e3 + part_mirror) * (1.0 + mirror_g_per_v * (v_dd - mirror_vdd_v));
         rtap = (ROUT_UNITS + QUARTER * (2 * out_code + half_bit + 1)) * r_unit(t_c);
         return i3 * rtap;
+    endfunction
+
+    // Tap voltage at any point, for testbenches that predict the taps
+    function automatic real solve_vref(input real t_c, input real v_dd, input int tc,
+                                       input int out_code, input int half_bit);
+        return tap_voltage(solve_core(t_c, tc), t_c, v_dd, out_code, half_bit);
     endfunction
 
     // Read the parameters at time zero
@@ -204,14 +223,27 @@ module keiro_vref_model #(
         part_vos_v   = vos_v;
         part_mirror  = mirror;
         cmp_offset_v = offset_v;
-        refresh      = ~refresh;
+        refresh      = refresh + 1;
     endtask
 
     // Output tap
+    // The core is solved again only when temperature, TC code or the part change, because a
+    // search steps CODE and half many times at one point.
+    real cached_temp = 0.0;
+    int  cached_tc   = -1;
+    int  cached_part = 0;
+    real cached_i1   = 0.0;
+
     always @(temp_c, vdd, code, half, tctrim, loaded, refresh) begin
-        if (loaded)
-            vref = solve_vref(temp_c, vdd, int'(tctrim), int'(code), int'(half));
-        else
+        if (loaded) begin
+            if (cached_tc != int'(tctrim) || cached_temp != temp_c || cached_part != refresh) begin
+                cached_i1   = solve_core(temp_c, int'(tctrim));
+                cached_temp = temp_c;
+                cached_tc   = int'(tctrim);
+                cached_part = refresh;
+            end
+            vref = tap_voltage(cached_i1, temp_c, vdd, int'(code), int'(half));
+        end else
             vref = 0.0;
     end
 

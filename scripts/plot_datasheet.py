@@ -40,7 +40,10 @@ def run_file(runs, bench, corner, name):
 def plot_tempco(runs, out):
     figure, axes = plt.subplots(figsize=(5, 3.2))
     for corner in CORNERS:
-        temp, vref = read_columns(run_file(runs, "tempco", corner, "tempco.dat"))[:2]
+        cold = read_columns(run_file(runs, "tempco", corner, "tempco_cold.dat"))[:2]
+        hot = read_columns(run_file(runs, "tempco", corner, "tempco_hot.dat"))[:2]
+        temp = list(cold[0][::-1]) + list(hot[0][1:])
+        vref = list(cold[1][::-1]) + list(hot[1][1:])
         axes.plot(temp, [v * 1e3 for v in vref], label=corner, color=COLOURS[corner])
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("VREF (mV)")

@@ -219,6 +219,12 @@ def test_code_between_levels():
 # Run the whole script against a stand-in for ngspice
 
 FAKE_NGSPICE = """#!/bin/sh
+case "$2" in
+    *start.sp)
+        cat "$FAKE_START_LOG"
+        if [ -n "$FAKE_START" ]; then cp "$FAKE_START" start.dat; fi
+        exit 0 ;;
+esac
 cat "$FAKE_LOG"
 if [ -n "$FAKE_SWEEP" ]; then cp "$FAKE_SWEEP" sweep.dat; fi
 if [ -n "$FAKE_TRAN" ]; then cp "$FAKE_TRAN" tran.dat; fi
@@ -227,7 +233,7 @@ exit "$FAKE_STATUS"
 
 
 def run_script(tmp_path, log="search_tt.log", sweep="search_sweep.dat", tran="search_known.dat",
-               status=0, cosim=True):
+               status=0, cosim=True, start_log="search_start.log", start="search_start.dat"):
     root = tmp_path / "root"
     (root / "spice").mkdir(parents=True)
     (root / "spice" / "keiro_vref.spice").write_text("* macro top stand-in\n")
@@ -254,6 +260,8 @@ def run_script(tmp_path, log="search_tt.log", sweep="search_sweep.dat", tran="se
         "FAKE_SWEEP": str(CASES / sweep) if sweep else "",
         "FAKE_TRAN": str(CASES / tran) if tran else "",
         "FAKE_STATUS": str(status),
+        "FAKE_START_LOG": str(CASES / start_log),
+        "FAKE_START": str(CASES / start) if start else "",
     })
     result = subprocess.run([sys.executable, str(SCRIPT)], cwd=root, env=env,
                             capture_output=True, text=True)
@@ -294,6 +302,10 @@ def test_script_prints_figures(tmp_path):
     ({"tran": None}, "missing file"),
     ({"tran": "search_known_truncated.dat"}, "transient stopped"),
     ({"tran": "search_known_garbled.dat"}, "not a number"),
+    ({"start": None}, "missing file"),
+    ({"start": "search_sweep.dat"}, "no column names starting with time"),
+    ({"start_log": "search_tranop.log"}, "simulation failed"),
+    ({"start_log": "search_tt.log"}, "ends before the deck"),
 ])
 def test_script_fails(tmp_path, case, message):
     result = run_script(tmp_path, **case)
@@ -306,3 +318,35 @@ def test_script_needs_the_logic_library(tmp_path):
     result = run_script(tmp_path, cosim=False)
     assert result.returncode != 0
     assert "make cosim" in result.stderr
+
+
+# Starting guesses of the code sweep
+
+def test_start_guesses_reach_the_nodeset():
+    waves = search.read_wrdata(CASES / "search_start.dat", "time", search.START_SAVED)
+    guesses = {node: waves[node][-1] for node in search.START_SAVED}
+    text = "\n".join(search.nodeset_lines(1.6, guesses))
+    assert "v(xdut.va)=0.803174" in text
+    assert "v(xdut.vg)=0.255055" in text
+    assert "v(xdut.run)=1.6" in text
+    assert "v(xdut.xstart.hold)=0" in text
+
+
+def test_start_guesses_need_every_node():
+    waves = search.read_wrdata(CASES / "search_start.dat", "time", search.START_SAVED)
+    guesses = {node: waves[node][-1] for node in search.START_SAVED[1:]}
+    with pytest.raises(search.BenchError, match="lack v\\(xdut.vg\\)"):
+        search.nodeset_lines(1.6, guesses)
+
+
+def test_test_pin_level(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VTEST", raising=False)
+    assert search.test_pin_level() == search.VTEST
+    monkeypatch.setenv("SIGNOFF_VTEST", "0.575")
+    assert search.test_pin_level() == pytest.approx(0.575)
+    monkeypatch.setenv("SIGNOFF_VTEST", "575")
+    with pytest.raises(search.BenchError, match="outside"):
+        search.test_pin_level()
+    monkeypatch.setenv("SIGNOFF_VTEST", "0.6x")
+    with pytest.raises(search.BenchError, match="not a number"):
+        search.test_pin_level()

@@ -22,3 +22,8 @@ Every file here is written by the project. None is hand-edited unless the table 
 | flow_unconstrained.rpt | flow_swap_slow.rpt with both slacks INF, as OpenSTA prints them for an unconstrained design |
 | flow_route_violations.json, flow_route_no_total.json | hand-written route metrics, one with 3 violations and one without the final count |
 | logic_params_garbled.txt | hand-written parameter file with a garbled line, for tests/test_logic.py |
+| model_passives_tt.dat | the passive sweep of a model_map run at tt (`signoff sim signoff/keiro_vref.toml model_map --corner tt --samples 0`) |
+| model_passives_truncated.dat, model_passives_garbled.dat | copies of model_passives_tt.dat cut off in line 61, and with one number garbled |
+| model_opamp_tt.log | the op-amp block log of the same run |
+| model_opamp_fallback.log | model_opamp_tt.log with a transient-op fallback line added |
+| search_start.dat, search_start.log | the first and last rows of the normal-mode start-up run and the head and tail of its log, from a search bench run at ss_cold, mismatch sample 2 (`signoff sim signoff/keiro_vref.toml search --corner ss_cold --samples 8`) |
