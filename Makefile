@@ -33,9 +33,9 @@ test:
 check: all test
 	./scripts/signoff_all.sh
 
-# Whole-circuit search at the typical corner
-search-tt: cosim
-	$(SIGNOFF) sim $(CONFIG) search --corner tt
+# Whole-circuit search at the typical corner, nominal run only
+search-tt: cosim layout
+	$(SIGNOFF) sim $(CONFIG) search --corner tt --samples 0
 
 # Review runs that do not gate CI (results in doc/review-runs.md)
 review-runs: cosim

@@ -43,6 +43,19 @@ CL vref 0 1p
 XLN lo vref 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLP lo vref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* The comparator in test mode, as during a search: the test mux on and the preamp's input
+* pair on VREF, with the comparator's 1 uA bias and its clock low between strobes.
+.include spice/comparator.spice
+VTEN ten_s 0 {vdd}
+RTEN ten_s ten {rdrv}
+VVT vtest_s 0 0.6
+RVT vtest_s vtest 1k
+VCK ck_s 0 0
+RCK ck_s cclk {rdrv}
+ICMP cmp_ib 0 1u
+XCMP vdd 0 ten vref vtest cclk cmp_ib cmp comparator
+CWVREF vref 0 40f
+
 .csparam vgmax={vdd-0.3}
 .csparam tstep={tstep}
 .csparam tend={tend}

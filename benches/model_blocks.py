@@ -24,7 +24,7 @@ T0_C = 27.0
 
 KEYS = ["t0_c", "ru_ohm", "ru_a1_per_c", "ru_a2_per_c2", "is0_a", "xti", "eg_v", "ideality",
         "ratio_eff", "vos0_v", "vos_tc_v_per_c", "mirror_e2", "mirror_e3", "mirror_g_per_v",
-        "mirror_vdd_v"]
+        "mirror_vdd_v", "ratio_tc_per_c"]
 
 # String lengths in res_unit units, as keiro_vref_model.sv counts them
 R2_UNITS = 105.0
@@ -144,6 +144,10 @@ def sat_current(p, t_c):
                                                        - p["eg_v"] / (K_OVER_Q * t))
 
 
+def area_ratio(p, t_c):
+    return p["ratio_eff"] * (1 + p["ratio_tc_per_c"] * (t_c - p["t0_c"]))
+
+
 def vbe(p, current, t_c, area):
     return p["ideality"] * K_OVER_Q * (t_c + KELVIN) * math.log(current / (area * sat_current(p, t_c)))
 
@@ -157,7 +161,7 @@ def q2_current(p, v_tap, r1, t_c):
     if not v_tap > 0:
         return 0.0
     n_vt = p["ideality"] * K_OVER_Q * (t_c + KELVIN)
-    ln_is = math.log(p["ratio_eff"] * sat_current(p, t_c))
+    ln_is = math.log(area_ratio(p, t_c) * sat_current(p, t_c))
     x = math.log(v_tap / r1)
     for _ in range(Q2_STEPS):
         current = math.exp(x)
@@ -249,6 +253,17 @@ def fit_ratio(ratios, spread=RATIO_SPREAD):
         raise BenchError(f"area ratio: {min(ratios):.4f} to {max(ratios):.4f} is not constant "
                          f"within {spread:.0%}")
     return mean
+
+
+def fit_ratio_line(temps, ratios, t0=T0_C):
+    """Return the area ratio at t0 and its relative slope from a line through the points."""
+    temps, ratios = np.asarray(temps, float), np.asarray(ratios, float)
+    if temps.size < 2 or temps.size != ratios.size or np.ptp(temps) <= 0:
+        raise BenchError("area ratio: needs two temperatures")
+    slope, intercept = np.polyfit(temps - t0, ratios, 1)
+    if not intercept > 1:
+        raise BenchError(f"area ratio: {intercept:.4g} at {t0:g} C is not above 1")
+    return {"ratio_eff": intercept, "ratio_tc_per_c": slope / intercept}
 
 
 def fit_vos(temps, offsets, t0=T0_C):
@@ -416,7 +431,12 @@ def parse_passives(path):
             pnp_v2.append(columns[f"v(e2_{k})"][row])
     params.update(fit_pnp(pnp_t, pnp_i, pnp_v1))
     ratios = ratio_from(pnp_v1, pnp_v2, pnp_t, params["ideality"])
-    params["ratio_eff"] = fit_ratio(ratios)
+    fit_ratio(ratios)
+
+    # Take the ratio and its drift at the highest current, the nearest to the working point,
+    # because the ratio grows with current as well as with temperature.
+    working = [k for k, current in enumerate(pnp_i) if current == max(PNP_CURRENTS)]
+    params.update(fit_ratio_line([pnp_t[k] for k in working], [ratios[k] for k in working]))
     residual = max(abs(vbe({**params, "t0_c": T0_C}, i, t, 1.0) - v) for t, i, v in zip(pnp_t, pnp_i, pnp_v1))
     return params, {"pnp_residual_v": residual, "ratios": ratios, "pnp_temps": pnp_t}
 
@@ -509,8 +529,8 @@ def block_parameters(folder, header, netlist, vdd, temp, label="model", log=prin
         f"a2 {params['ru_a2_per_c2']:.4g}/C2")
     log(f"{label}: IS0 {params['is0_a']:.4g} A, XTI {params['xti']:.4f}, EG {params['eg_v']:.4f} V, "
         f"n {params['ideality']:.5f}, worst VBE residual {info['pnp_residual_v'] * 1e6:.1f} uV")
-    log(f"{label}: ratio_eff {params['ratio_eff']:.5f} ({min(info['ratios']):.5f} to "
-        f"{max(info['ratios']):.5f} over {len(info['ratios'])} points)")
+    log(f"{label}: ratio_eff {params['ratio_eff']:.5f} at {T0_C:g} C, drift {params['ratio_tc_per_c']:.4g}/C "
+        f"({min(info['ratios']):.5f} to {max(info['ratios']):.5f} over {len(info['ratios'])} points)")
     params.update({"vos0_v": 0.0, "vos_tc_v_per_c": 0.0, "mirror_e2": 0.0, "mirror_e3": 0.0,
                    "mirror_g_per_v": 0.0, "mirror_vdd_v": vdd})
 

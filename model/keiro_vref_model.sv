@@ -29,7 +29,7 @@ module keiro_vref_model #(
     real t0_c;
     real ru_ohm, ru_a1_per_c, ru_a2_per_c2;
     real is0_a, xti, eg_v, ideality;
-    real ratio_eff;
+    real ratio_eff, ratio_tc_per_c;
     real vos0_v, vos_tc_v_per_c;
     real mirror_e2, mirror_e3, mirror_g_per_v, mirror_vdd_v;
 
@@ -41,7 +41,7 @@ module keiro_vref_model #(
     // Solution of the last call, for testbenches that print the core's state
     real sol_i1, sol_iq1, sol_iq2, sol_va, sol_vt, sol_vb;
 
-    localparam int NKEYS = 15;
+    localparam int NKEYS = 16;
     localparam int Q2_STEPS = 60;
     localparam int LEG_STEPS = 56;
 
@@ -104,6 +104,7 @@ module keiro_vref_model #(
         mirror_e3      = values[12];
         mirror_g_per_v = values[13];
         mirror_vdd_v   = values[14];
+        ratio_tc_per_c = values[15];
         if (!(ru_ohm > 0.0) || !(is0_a > 0.0) || !(ideality > 0.0) || !(ratio_eff > 1.0))
             $fatal(1, "keiro_vref_model: %s: ru_ohm, is0_a and ideality must be positive and ratio_eff above 1", file);
         loaded = 1'b1;
@@ -115,7 +116,8 @@ module keiro_vref_model #(
             3: return "ru_a2_per_c2";  4: return "is0_a";         5: return "xti";
             6: return "eg_v";          7: return "ideality";      8: return "ratio_eff";
             9: return "vos0_v";        10: return "vos_tc_v_per_c"; 11: return "mirror_e2";
-            12: return "mirror_e3";    13: return "mirror_g_per_v"; default: return "mirror_vdd_v";
+            12: return "mirror_e3";    13: return "mirror_g_per_v"; 14: return "mirror_vdd_v";
+            default: return "ratio_tc_per_c";
         endcase
     endfunction
 
@@ -134,6 +136,11 @@ module keiro_vref_model #(
         return is0_a * ((t / t0) ** xti) * $exp(eg_v / (K_OVER_Q * t0) - eg_v / (K_OVER_Q * t));
     endfunction
 
+    // Effective area ratio of the eight Q2 to Q1, Neff (1 + b dT)
+    function automatic real area_ratio(input real t_c);
+        return ratio_eff * (1.0 + ratio_tc_per_c * (t_c - t0_c));
+    endfunction
+
     // VBE of Q1 and of the eight Q2 at emitter current i
     function automatic real vbe(input real i, input real t_c, input real area);
         return ideality * K_OVER_Q * (t_c + KELVIN) * $ln(i / (area * sat_current(t_c)));
@@ -146,7 +153,7 @@ module keiro_vref_model #(
         real x, step, i, n_vt, ln_is;
         if (!(v_tap > 0.0)) return 0.0;
         n_vt  = ideality * K_OVER_Q * (t_c + KELVIN);
-        ln_is = $ln(ratio_eff * sat_current(t_c));
+        ln_is = $ln(area_ratio(t_c) * sat_current(t_c));
         x = $ln(v_tap / r1);
         for (int k = 0; k < Q2_STEPS; k++) begin
             i = $exp(x);

@@ -24,7 +24,7 @@ needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None or shutil.whi
 TT = {"t0_c": 27.0, "ru_ohm": 2005.19, "ru_a1_per_c": 4.515e-4, "ru_a2_per_c2": 1.087e-6,
       "is0_a": 5.433e-18, "xti": 5.559, "eg_v": 1.0953, "ideality": 1.01297, "ratio_eff": 7.9985,
       "vos0_v": -2.492e-4, "vos_tc_v_per_c": 6.92e-7, "mirror_e2": -1.47e-6, "mirror_e3": 1.99e-5,
-      "mirror_g_per_v": -8.2e-6, "mirror_vdd_v": 1.8}
+      "mirror_g_per_v": -8.2e-6, "mirror_vdd_v": 1.8, "ratio_tc_per_c": 4.2e-5}
 
 
 def pnp_data(p, temps=blocks.PNP_TEMPS, currents=blocks.PNP_CURRENTS):
@@ -75,6 +75,19 @@ def test_area_ratio():
     # Swapped devices give a ratio below 1
     with pytest.raises(BenchError, match="not above 1"):
         blocks.fit_ratio(blocks.ratio_from(vbe2, vbe1, temps, TT["ideality"]))
+
+
+def test_area_ratio_line():
+    fit = blocks.fit_ratio_line([-30.0, 27.0, 100.0], [7.98 * (1 - 57 * 4e-5), 7.98, 7.98 * (1 + 73 * 4e-5)])
+    assert fit["ratio_eff"] == pytest.approx(7.98, rel=1e-9)
+    assert fit["ratio_tc_per_c"] == pytest.approx(4e-5, rel=1e-6)
+    # A ratio that falls with temperature gives a negative slope
+    fit = blocks.fit_ratio_line([100.0, -30.0], [7.98 * (1 - 73 * 4e-5), 7.98 * (1 + 57 * 4e-5)])
+    assert fit["ratio_tc_per_c"] == pytest.approx(-4e-5, rel=1e-6)
+    with pytest.raises(BenchError, match="two temperatures"):
+        blocks.fit_ratio_line([27.0, 27.0], [7.9, 8.0])
+    with pytest.raises(BenchError, match="not above 1"):
+        blocks.fit_ratio_line([-30.0, 100.0], [0.125, 0.126])
 
 
 def test_area_ratio_not_constant():
@@ -202,7 +215,8 @@ def test_passive_sweep():
     params, info = blocks.parse_passives(CASES / "model_passives_tt.dat")
     print(f"passives: {params}, residual {info['pnp_residual_v'] * 1e6:.1f} uV")
     assert params["ru_ohm"] == pytest.approx(2005.19, abs=0.01)
-    assert params["ratio_eff"] == pytest.approx(7.9985, abs=1e-4)
+    assert params["ratio_eff"] == pytest.approx(8.00099, abs=1e-5)
+    assert params["ratio_tc_per_c"] == pytest.approx(4.14e-5, abs=0.01e-5)
     assert params["ideality"] == pytest.approx(1.01297, abs=1e-5)
     assert info["pnp_residual_v"] < 100e-6
 
