@@ -62,8 +62,6 @@ meas dc vg_release when v(run)=$&vhalf cross=1
 meas dc i_release find ibr at=vg_release
 meas dc dv_release_mv find dv at=vg_release
 meas dc va_release find v(va) at=vg_release
-meas dc vg_ideal when v(va)=v(xstart.vd) cross=1
-meas dc dv_ideal_mv find dv at=vg_ideal
 let release_fraction = i_release/dc1.i_work
 echo "release_fraction = $&release_fraction"
 .endc

@@ -54,6 +54,29 @@ def plot_tempco(runs, out):
     figure.savefig(out / "vref_temperature.png", dpi=110)
 
 
+def plot_trimmed(runs, out):
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    for corner in CORNERS:
+        lines = run_file(runs, "trim_temp", corner, "trim_temp.csv").read_text().splitlines()
+        if not lines or lines[0] != "temp_c,code,vref_mv":
+            sys.exit(f"plot_datasheet: trim_temp.csv of {corner} has no header line")
+        try:
+            rows = [[float(field) for field in line.split(",")] for line in lines[1:]]
+        except ValueError:
+            sys.exit(f"plot_datasheet: trim_temp.csv of {corner} is not numeric")
+        code = int(rows[0][1])
+        axes.plot([row[0] for row in rows], [row[2] for row in rows], label=f"{corner}, code {code}",
+                  color=COLOURS[corner])
+    axes.axhline(600, color="grey", linewidth=0.8, linestyle="--")
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("VREF (mV)")
+    axes.set_title("Trimmed VREF, code searched at 27 C, TCTRIM 4")
+    axes.grid(True, alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(out / "vref_trimmed.png", dpi=110)
+
+
 def plot_startup(runs, out):
     figure, axes = plt.subplots(figsize=(5, 3.2))
     for corner in CORNERS:
@@ -101,6 +124,20 @@ def plot_psrr(runs, out):
     axes.legend()
     figure.tight_layout()
     figure.savefig(out / "psrr.png", dpi=110)
+
+
+def plot_noise(runs, out):
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    for corner in CORNERS:
+        freq, density = read_columns(run_file(runs, "noise", corner, "noise.dat"))[:2]
+        axes.loglog(freq, [d * 1e9 for d in density], label=corner, color=COLOURS[corner])
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("VREF noise (nV/sqrt(Hz))")
+    axes.set_title("Output noise in normal mode (.noise)")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(out / "noise.png", dpi=110)
 
 
 def read_named(path):
@@ -156,7 +193,7 @@ def main():
     if not args.runs.is_dir():
         sys.exit(f"plot_datasheet: no folder {args.runs}; run signoff first")
     args.out.mkdir(parents=True, exist_ok=True)
-    for plot in (plot_tempco, plot_startup, plot_loop, plot_psrr, plot_search):
+    for plot in (plot_tempco, plot_trimmed, plot_startup, plot_loop, plot_psrr, plot_noise, plot_search):
         print(f"plot_datasheet: {plot.__name__[5:]}")
         plot(args.runs, args.out)
     print(f"plot_datasheet: wrote {args.out}")
