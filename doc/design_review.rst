@@ -67,10 +67,13 @@ entry says otherwise. Make targets that do not gate CI record their results in
        drift.
      - risks drift_box
      - M1 to M3 carry pfet_01v8_lvt cascodes whose gates share vg.
-     - Row ``drift_box`` at every corner with the typical TC code. The tempco deck also prints
-       I(M3)/I(M1) from -30 C to 100 C, whose spread is 84 ppm at tt, 109 ppm at ss_cold and 71 ppm
-       at ff_hot, about 50 uV of VREF at most (``signoff sim signoff/keiro_vref.toml tempco``,
-       schematic).
+     - Row ``drift_box`` at every corner with the typical TC code, on the extracted core. The
+       extracted core keeps no device names and no node between a mirror device and its branch,
+       so the mirror's own drift term has no measurement on it. The model's block run of the six
+       mirror devices (kit devices at the schematic's sizes, drains at the working levels) gives
+       I3/I1 - 1 of +79 ppm at -30 C and -30 ppm at 100 C at ss_cold, a spread of 109 ppm or
+       about 66 uV of VREF (``signoff sim signoff/keiro_vref.toml model_map --corner ss_cold``,
+       its log).
    * - R7
      - The pnp's VEB of 699 mV moves the middle code to 614 mV.
      - minor
@@ -128,8 +131,9 @@ entry says otherwise. Make targets that do not gate CI record their results in
      - risks startup
      - The 70 % rule is replaced: at release, va - vt must exceed three sigma of op-amp offset
        plus mirror error. The replica M4 that served the old rule was removed.
-     - Row ``startup_release_margin`` (at least 4 mV over 16 samples at ss_cold);
-       ``benches/release.sp`` at every corner.
+     - Row ``startup_release_margin`` (at least 4 mV over 16 samples, run in CI at ss_cold
+       only). ``make review-runs`` runs ``benches/release.sp`` once at every corner, and
+       ``make release-runs`` 200 samples at two cold points (U1), both outside CI.
 
 Review of the first whole circuit
 ---------------------------------
@@ -218,3 +222,88 @@ of ``signoff/keiro_vref.toml``, and each command runs one bench at one corner (`
        ``signoff sim signoff/keiro_vref.toml startup --corner X --samples 0``; row
        ``idd_normal`` (``idd`` bench, also at ff_hot). Fault
        ``tests/faults/ibias_inject_gate_on_vss.patch`` must fail row ``ibias_startup``.
+
+Review of the drawn core
+------------------------
+
+The drawn core, its extracted runs and the plan for the model, the logic bench and the flow were
+reviewed by reading the netlists, decks, layout script and CI logs, and by runs of the project's own
+benches on the extracted core beyond the three sign-off corners. The findings are U1 to U6. Each
+command runs one bench of ``signoff/keiro_vref.toml`` on the extracted core unless the entry says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 10 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - U1
+     - The release bench read va - vt where va crossed the dummy's VBE, not where the
+       detector's output flips, so the detector's own offset was left out. Read at the real flip,
+       16 samples at ss_cold gave 3.5 mV to 20.1 mV (sigma 4.75 mV) against the 4 mV bound, and
+       16 samples could not show the tail.
+     - blocks ``startup_release_margin``, risks start-up of cold parts
+     - The bench takes the release where ``run`` crosses mid-supply, in a coarse sweep and a
+       1 mV sweep around the release (21 s a sample in place of 64 s). The dummy now runs at
+       1/5 of Q1's working density (one pnp at 0.5 uA, was four at 62.5 nA each), which puts
+       the release at the peak of va - vt at every corner, where a shift of the release point
+       moves va - vt least. The detector pair went from 4/1 to 16/4 and its loads from 1/2 to
+       4/8, and the dummy's bias devices were enlarged. Over the same 16 draws the sigma of va at
+       the release fell from 10.1 mV to 6.6 mV, and that of va - vt from 4.75 mV to 1.73 mV.
+     - Row ``startup_release_margin`` (16 samples at ss_cold, in CI). ``make release-runs``:
+       200 samples at ss_cold and at ss with low passives, 2.0 V and -30 C
+       (``scripts/release_runs.toml``), results in ``doc/review-runs.md``. Rows ``startup``,
+       ``startup_mismatch``, ``startup_dip`` and ``startup_slow_ramp`` for the start-up time.
+   * - U2
+     - Two separate searches, one on the model and one on the transistors, can end a code apart
+       where the target sits near a decision point, and the curves then differ by a whole step.
+     - risks ``model_vref``
+     - The ``model`` bench evaluates the model at the code that the transistors' search found.
+       The model's own searched code is a figure of its own.
+     - Row ``model_vref`` (at most 1.5 mV at every corner) and project row ``model_code``
+       (model's code within one code of the transistors').
+   * - U3
+     - A logic bench that accepts one code of error cannot see the last decision clearing the
+       wrong bit.
+     - risks ``logic_bench``
+     - ``tests/logic_tb.sv`` computes the exact code for every target and comparator offset from
+       the model's own taps and requires equality, and checks every strobe's trial code.
+     - Row ``logic_bench``; fault ``tests/faults/logic_last_bit.patch`` (the last decision clears
+       bit 1) must fail it, and fails 85 checks.
+   * - U4
+     - Entries R6 and S3 cited checks that no longer ran: I(M3)/I(M1) in the tempco deck, and the
+       release bench at every corner in CI.
+     - minor
+     - Both entries now say what runs. The mirror's drift term has no measurement on the
+       extracted core; the model's mirror block run gives it instead.
+     - Entries R6 and S3 above.
+   * - U5
+     - CI used 155 CPU-minutes. ``tempco`` took about 3 minutes a run in one sweep from -30 C, and
+       ``isolation`` 402 s at ff_hot, where the log shows source stepping on the first point and
+       dynamic gmin stepping on every later one.
+     - CI time
+     - ``tempco`` sweeps out from 25 C in two legs (24 s a run). The isolation sweep's stepping
+       came from the start-up detector's small devices: with only XMA, XMC, XML and XMLO
+       resized (U1) the same sweep takes 10 s in place of 359 s, with no stepping.
+     - The CI time, reported in the closing run of ``doc/review-runs.md``.
+   * - U6
+     - At ss, 2.0 V and -30 C the search bench's code sweep found no DC point with the test pin
+       at 575 mV, and at ss_cold in one of 16 mismatch draws.
+     - a bench that cannot start at a corner of the ranges
+     - The search bench and the trimmed-curve procedure first start the circuit from a dead
+       supply in normal mode (39 us) and start the code sweep from that end state. The search
+       bench reads its test-pin level from ``vtest``.
+     - Project row ``search_code_cold_2v0`` (ss_cold's process and passives at 2.0 V and -30 C,
+       test pin at 575 mV and 625 mV, code error at most 1);
+       ``signoff sim signoff/keiro_vref.toml search --corner ss_cold --samples 8``, whose
+       sample 8 gives its figure.
+
+Also minor, fixed: ``make search-tt`` on a fresh clone stopped because it built the logic but not the
+drawn core, and it ran the row's 16 mismatch samples too. It now builds both and runs the nominal
+search alone. The ``core_step`` deck of ``signoff/bgr_core.toml`` loaded VREF with 1 pF and a CMOS
+gate only. During a search VREF also drives the comparator's test mux and its 600 um2 preamp
+input, so the deck now carries the comparator in test mode.

@@ -92,13 +92,15 @@ their fixes, are in `doc/design-notes.md`, and the review of the plan is in
 ## Getting started
 
 The project needs these tools on the machine: ngspice 45 with its XSPICE code models and
-`vlnggen`, Verilator 5, Icarus Verilog, Python 3 with pytest, GNU make, and `signoff`, the
-sign-off command that judges every figure against the locked limits in
-`signoff/keiro_vref.limits.toml`. The SKY130 kit must be installed under `$PDK_ROOT`
-(`$PDK_ROOT/sky130A`).
+`vlnggen`, Verilator 5, Icarus Verilog, Magic, Netgen and KLayout, Yosys with read_slang, OpenROAD
+with OpenSTA and the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with pytest and NumPy
+(matplotlib for the plots), GNU make, and `signoff`, the sign-off command that judges every figure
+against the locked limits in `signoff/keiro_vref.limits.toml`. The SKY130 kit must be installed
+under `$PDK_ROOT` (`$PDK_ROOT/sky130A`).
 
-Run the whole-circuit search at the typical corner. It builds the logic's d_cosim library, then
-starts the supply, enables test mode, pulses START and prints the trimmed VREF, CODE and DONE:
+Run the whole-circuit search at the typical corner. It builds the logic's d_cosim library and the
+drawn core, then starts the supply, enables test mode, pulses START and prints the trimmed VREF,
+CODE and DONE:
 
     make search-tt
 
@@ -108,10 +110,16 @@ Draw the bandgap core with Magic (`magic` on the path) and check it. The layout 
     make layout
     signoff run signoff/bgr_core.toml --only drc,lvs,pex
 
-Two longer runs stay out of CI and record their results, failures too, in `doc/review-runs.md`:
-`make review-runs` (the review's loop, release, comparator and op-amp runs) and `make crossings`
-(every block's bench and the whole-circuit search and start-up at twelve crossing corners of
-process, passives, supply and temperature; about 9 minutes on 6 cores with `JOBS=6`).
+The search logic has its own bench around the real-number model (`make logic`, Icarus) and goes
+through the OpenROAD flow on sky130hd (`make flow`, about 70 s, results under `build/flow/`).
+
+Longer runs stay out of CI and record their results, failures too, in `doc/review-runs.md`:
+`make review-runs` (the review's loop, release, comparator and op-amp runs), `make release-runs`
+(the start-up release over 200 mismatch samples at two cold points), `make crossings` (every
+block's bench and the whole-circuit search and start-up at twelve crossing corners of process,
+passives, supply and temperature; about 9 minutes on 6 cores with `JOBS=6`), and the model's
+`make trim-map` (`doc/trim_map.md`) and `make tester` (the trim procedure over 200 model parts a
+corner). `make model-params` rewrites `model/params_tt.txt`, the logic bench's parameter file.
 
 Run the tests exactly as CI does. This installs what is missing, builds everything, runs the unit
 tests and signs off every configuration in `signoff/`:
@@ -147,8 +155,11 @@ half, cclk, cmp) in place of CLK, START, OTRIM, CODE and DONE.
 |---|---|
 | spice/ | one hand-written subcircuit per block, and the macro top |
 | rtl/ | the search logic and its d_cosim wrapper |
-| benches/ | ngspice decks, the whole-circuit search bench and the log check |
+| model/ | the real-number model of the macro, its testbench, the typical parameter file and the tester population |
+| flow/ | the OpenROAD flow configuration, constraints and run script of the search logic |
+| benches/ | ngspice decks, the whole-circuit search bench, the model's block runs and benches, the logic bench and the flow's report reader |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
+| scripts/ | the configurations and scripts of the runs outside CI, and the plot scripts |
 | layout/ | the Magic script that draws the bandgap core |
 | tests/ | unit tests, test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
 | doc/ | datasheet, design notes, design review, review runs and plots |

@@ -318,3 +318,64 @@ The release bench is a DC sweep, where the extracted wire capacitance does not a
 core lists its devices differently (each W = 30 um mirror device of the schematic as two drawn
 halves of 15 um, in another order), so its 16 draws are other draws than the schematic's. The drop has not been traced further, and it
 is the extracted core's smallest margin against a binding row.
+
+## Start-up release, sweeps and the model
+
+**The start-up let go below the peak of va - vt, where its spread was largest.** Measured where
+the detector's output `run` really flips, the release bench read va - vt of 3.5 mV to 20.1 mV
+(sigma 4.75 mV) over 16 samples at ss_cold on the extracted core, against the 4 mV bound. At that
+point va - vt rose by about 0.3 mV for each mV of va, and the release point itself spread by
+10.1 mV of sigma in va: the detector pair (4/1) and its mirror load (1/2) in weak inversion, and
+the dummies' small bias devices. The dummy now runs at 1/5 of Q1's working density (one pnp at
+0.5 uA in place of four at 62.5 nA), which moves the release to the peak of va - vt at every
+corner (va 0.752 V, 0.653 V and 0.507 V at ss_cold, tt and ff_hot against peaks at 0.761 V,
+0.654 V and 0.508 V), and the detector pair, its loads and the dummy's bias devices are enlarged.
+The same 16 samples then read 23.6 mV to 29.5 mV (sigma 1.73 mV), and the nominal margins are
+26.5 mV, 33.6 mV and 41.8 mV (`signoff sim signoff/keiro_vref.toml release --corner X`). The
+start-up time on the extracted core went from 38.3 us to 37.0 us at ss_cold, from 32.0 us to
+28.5 us at tt and from 27.0 us to 26.3 us at ff_hot (`startup` bench, nominal runs).
+
+**The isolation sweep needed gmin stepping at every point.** At ff_hot the `isolation` deck took
+359 s. Its log shows source stepping on the first point and dynamic gmin stepping on each of the
+100 later ones. With only the start-up detector's devices (XMA, XMC, XML, XMLO) resized as above,
+and nothing else changed, the same sweep runs in 10 s with no stepping, so the detector's small
+devices were the cause.
+
+**The temperature sweep from -30 C took about 3 minutes a run.** Newton started each point far from
+the guesses of `benches/nodeset.inc`, which are set for 27 C. The `tempco` deck now sweeps out from
+25 C in two legs, as the trimmed-curve procedure does, and takes 24 s a run at tt with the same
+figures within 0.1 ppm/C.
+
+**The code sweep started from fixed guesses.** The review found no DC point at ss, 2.0 V, -30 C
+with the test pin at 575 mV, and at ss_cold in one mismatch draw (sample 8). Neither case failed
+in this tree, before or after the start-up change, so the cause could not be confirmed. The search
+bench and the trimmed-curve procedure now run the normal-mode start-up from a dead supply to 39 us
+first and start the code sweep from its end state, which is the working point of that supply,
+temperature and part. Both cases give their figures (project row `search_code_cold_2v0`, and
+sample 8 of `signoff sim signoff/keiro_vref.toml search --corner ss_cold --samples 8`). The start-up
+run adds 8 s to 15 s of CPU to each search.
+
+**The model found no working point for some parts.** With an op-amp offset near +3 mV the leg
+balance crosses zero a second time near 10 nA, below the working point, so the bracket that
+started at 1 nA held two roots and the bisection stopped with an error (found by `make tester`).
+The bracket now starts at 100 nA.
+
+**The model's drift was about 9 ppm/C too high.** It held the eight Q2's effective area ratio
+constant, but at the working current the ratio rises from 7.983 at -30 C to 8.026 at 100 C at tt,
+which moves VREF by about 0.7 mV over the range. The model now takes the ratio and its drift
+(parameter `ratio_tc_per_c`) from the block run at the highest test current, the nearest to the
+working point. Its box drift went from 32.5, 31.3 and 33.5 ppm/C to 25.5, 24.9 and 25.8 ppm/C at
+tt, ss_cold and ff_hot (the transistors: 23.6, 24.2 and 22.2 ppm/C), and `model.err_mv` from
+0.58, 0.32 and 0.90 mV to 0.10, 0.19 and 0.28 mV (`model` bench, nominal runs).
+
+**Icarus crashed on queues.** vvp 13 segfaults when a queue is passed as a task argument, and on
+`real` queues declared inside an automatic task. The logic bench and the model's testbench use
+fixed arrays.
+
+## Logic flow
+
+**START to DONE read -1001 ns of slack.** The first constraint file bounded the START to CLK
+crossing as a whole, which also caught the path from `start_flag` to the output `done`, timed
+against CLK. That path is asynchronous by design (START clears DONE at once, and the tester reads
+DONE only after a search), so it is a false path, and the 1 us bound applies only to CLK's register
+inputs.
