@@ -30,58 +30,68 @@ the tap half a step below each trial code, so it ends on the code nearest the ta
 
 ## Results
 
-Each row has two figures. **Extracted core**: the bandgap core as extracted from its drawn layout
-(devices and wire capacitance) with the other four blocks as schematics, from
-`signoff run signoff/keiro_vref.toml` as run by `.ci/run` on 2026-12-25. **Schematic**: every
-block as its hand-written schematic (kit devices, junction areas, estimated wire loads), from
-`signoff sim signoff/keiro_vref.toml <every bench> --schematic -j 8` on the same netlists. The
-search logic runs in ngspice through d_cosim. The benches run at three corners: tt (1.8 V, 27 C),
+Every figure in this table comes from `signoff run signoff/keiro_vref.toml` as run by `.ci/run` on
+a clean clone on 2026-12-25 (commit 5d60b11), with the bandgap core as extracted from its drawn layout
+(devices and wire capacitance) and the other four blocks as schematics (kit devices, junction
+areas, estimated wire loads). The search logic runs in ngspice through d_cosim. The model rows
+are the real-number model with parameters from block runs at the same corner, and the logic and
+flow rows are RTL and the routed logic. The benches run at three corners: tt (1.8 V, 27 C),
 ss_cold (ss, 1.6 V, -30 C, res and cap high) and ff_hot (ff, 2.0 V, 100 C, res and cap low). The
-worst corner is named; `doc/datasheet.md` gives every corner on the extracted core.
+worst corner is named; `doc/datasheet.md` gives every corner.
 
-| row | figure | limit | schematic | extracted core | where (extracted) |
-|---|---|---|---|---|---|
-| function_tt | search error | <= 1 LSB | 0.28 LSB | 0.28 LSB (code 7, ideal 7) | tt |
-| function | search error | <= 1 LSB | 0.34 LSB | 0.34 LSB | ff_hot |
-| vref_trimmed | VREF after the search | 588 mV to 612 mV | 598.1 to 602.0 mV | 598.1 to 602.0 mV | ss_cold, ff_hot |
-| vref_trimmed_mismatch | VREF after the search | 588 mV to 612 mV | 597.0 to 602.2 mV | 597.6 to 602.0 mV | tt, 16 samples |
-| search_code | code against ideal code | <= 1 | 0 | 0 | every corner |
-| drift_box | box drift, TCTRIM 4, OTRIM 8 | <= 75 ppm/C | 24.2 ppm/C | 24.3 ppm/C | ss_cold |
-| vref_trimmed_temp | VREF at the code searched at 27 C, -30 C to 100 C | 588 mV to 612 mV | 596.1 to 598.9 mV | 596.1 to 598.9 mV | ff_hot, ss_cold |
-| vref_trimmed_temp_mismatch | the same, mismatch | 588 mV to 612 mV | 595.6 to 602.2 mV | 595.4 to 602.0 mV | tt, 16 samples |
-| drift_box_mismatch | box drift, TCTRIM 4, OTRIM 8, mismatch | <= 75 ppm/C | 34.8 ppm/C | 31.7 ppm/C | tt, 16 samples |
-| psrr_dc | DC rejection at 1.6 V, -30 C | >= 48 dB | 59.4 dB | 59.6 dB | ff process |
-| idd_normal | supply current, normal mode | <= 60 uA | 29.3 uA | 29.3 uA | tt |
-| startup | VREF within 1 % after a 10 us ramp | <= 50 us | 37.0 us | 38.3 us | ss_cold |
-| startup_mismatch | the same, mismatch | <= 50 us | 37.2 us | 39.6 us | ss_cold, 16 samples |
-| startup_dip | recovery after a dip to 1.0 V | <= 50 us | 24.1 us | 25.3 us | tt |
-| startup_slow_ramp | late time after a 1 ms ramp | <= 50 us | 0 us | 0 us | every corner |
-| startup_release_margin | va - vt where the start-up lets go | >= 4 mV | 9.4 mV | 5.4 mV | ss_cold, 16 samples |
-| loop_pm | op-amp loop phase margin | >= 50 deg | 58.8 deg | 57.7 deg | ff_hot |
-| loop_pm_cold_2v0 | the same at 2.0 V, -30 C | >= 50 deg | 58.8 deg | 57.7 deg | ff process |
-| ibias_startup | bias current within 5 % | <= 25 us | 14.3 us | 14.3 us | ss_cold |
-| test_isolation | VREF change, VTEST 0 V to VDD | <= 100 uV | below 0.001 uV | below 0.001 uV | every corner |
-| test_isolation_edges | VREF excursion, VTEST edges | <= 100 uV | 0.3 uV | 4.9 uV | ff_hot |
-| opamp_gain | op-amp A0 at its loop's point, 1.6 V, -30 C | >= 80 dB | 81.5 dB | 81.6 dB | ss process |
-| opamp_supply | op-amp supply sensitivity | <= 0.2 mV/V | 0.097 mV/V | 0.097 mV/V | ss process |
-| tree_overdrive_r1, tree_overdrive_rout | tree switch overdrive | >= 0.1 V | 0.107 V, 0.290 V | 0.107 V, 0.290 V | ss_cold |
-| comparator_decision, _645 | decision time at 0.5 mV | <= 1000 ns | 8.9 ns | 8.9 ns | ss_cold |
-| comparator_offset | offset three sigma | <= 1.5 mV | 1.18 mV | 1.18 mV | tt, 16 samples |
-| comparator_off_current | comparator off current | <= 10 nA | 0.038 nA | 0.038 nA | ff_hot |
-| logic_reset | unknown outputs after reset (Icarus) | 0 | 0 | 0 | RTL |
-| psrr_1mhz (stretch) | rejection at 1 MHz, 1 pF | >= 25 dB | 26.7 dB | 25.5 dB | ss_cold |
-| untrimmed_sigma (stretch) | untrimmed sigma/mean | <= 2.5 % | 1.15 % | 1.02 % | tt, 30 samples |
-| opamp_offset (stretch) | op-amp input offset sigma | <= 0.8 mV | 0.80 mV, missed | 0.88 mV, missed | tt, 16 samples |
-| model_vref | model against transistors | <= 1.5 mV | unmet: no model yet | | |
-| logic_bench | logic bench failures | 0 | unmet: no bench yet | | |
-| flow_route, flow_setup, flow_hold | OpenROAD flow of the logic | 0, >= 0 ns | unmet: no flow yet | | |
+| row | figure | limit | result | where |
+|---|---|---|---|---|
+| function_tt | search error | <= 1 LSB | 0.282 LSB | tt |
+| function | search error | <= 1 LSB | 0.338 LSB | ff_hot |
+| vref_trimmed | VREF after the search | 588 mV to 612 mV | 598.1 to 602.0 mV | every corner |
+| vref_trimmed_mismatch | VREF after the search | 588 mV to 612 mV | 597.6 to 602.0 mV | tt, 16 samples |
+| search_code | code against ideal code | <= 1 | 0 | every corner |
+| search_code_cold_2v0 | the same at 2.0 V, -30 C, test pin 575 mV and 625 mV | <= 1 | 0 | ss_cold |
+| drift_box | box drift, TCTRIM 4, OTRIM 8 | <= 75 ppm/C | 24.2 ppm/C | ss_cold |
+| vref_trimmed_temp | VREF at the code searched at 27 C, -30 C to 100 C | 588 mV to 612 mV | 596.1 to 598.9 mV | every corner |
+| vref_trimmed_temp_mismatch | the same, mismatch | 588 mV to 612 mV | 595.4 to 602.0 mV | tt, 16 samples |
+| drift_box_mismatch | box drift, mismatch | <= 75 ppm/C | 31.8 ppm/C | tt, 16 samples |
+| psrr_dc | DC rejection at 1.6 V, -30 C | >= 48 dB | 59.6 dB | ff process |
+| idd_normal | supply current, normal mode | <= 60 uA | 29.7 uA | tt |
+| startup | VREF within 1 % after a 10 us ramp | <= 50 us | 37.0 us | ss_cold |
+| startup_mismatch | the same, mismatch | <= 50 us | 37.4 us | ss_cold and ff_hot, 16 samples |
+| startup_dip | recovery after a dip to 1.0 V | <= 50 us | 25.8 us | tt |
+| startup_slow_ramp | late time after a 1 ms ramp | <= 50 us | 0 us | every corner |
+| startup_release_margin | va - vt where the detector flips | >= 4 mV | 23.6 mV | ss_cold, 16 samples |
+| loop_pm | op-amp loop phase margin | >= 50 deg | 57.8 deg | ff_hot |
+| loop_pm_cold_2v0 | the same at 2.0 V, -30 C | >= 50 deg | 57.8 deg | ff process |
+| ibias_startup | bias current within 5 % | <= 25 us | 14.3 us | ss_cold |
+| test_isolation | VREF change, VTEST 0 V to VDD | <= 100 uV | below 0.001 uV | every corner |
+| test_isolation_edges | VREF excursion, VTEST edges | <= 100 uV | 1.50 uV | ff_hot |
+| opamp_gain | op-amp A0 at its loop's point, 1.6 V, -30 C | >= 80 dB | 81.6 dB | ss process |
+| opamp_supply | op-amp supply sensitivity, 1.6 V, -30 C | <= 0.2 mV/V | 0.097 mV/V | ss process |
+| tree_overdrive_r1, tree_overdrive_rout | tree switch overdrive | >= 0.1 V | 0.107 V, 0.290 V | ss_cold |
+| comparator_decision, _645 | decision time at 0.5 mV | <= 1000 ns | 8.73 ns, 8.92 ns | ss_cold |
+| comparator_offset | offset three sigma | <= 1.5 mV | 1.18 mV | tt, 16 samples |
+| comparator_off_current | comparator off current | <= 10 nA | 0.038 nA | ff_hot |
+| model_vref | model against transistors, trimmed VREF over temperature | <= 1.5 mV | 0.285 mV | ff_hot |
+| model_code | model's searched code against the transistors' | <= 1 | 0 | every corner |
+| model_window | 600 mV from the nearer end of the model's trim window | >= 30 mV | 42.0 mV | ss_cold |
+| logic_bench | logic bench failures (Icarus, around the model) | 0 | 0 | RTL |
+| logic_reset | unknown outputs after reset (Icarus) | 0 | 0 | RTL |
+| flow_route | routing violations, OpenROAD flow on sky130hd | 0 | 0 | routed logic |
+| flow_setup, flow_hold | worst slack, slow and fast corners, 5 % derate | >= 0 ns | 998.9 ns, 0.206 ns | routed logic |
+| psrr_1mhz (stretch) | rejection at 1 MHz, 1 pF | >= 25 dB | 25.5 dB | ss_cold |
+| untrimmed_sigma (stretch) | untrimmed sigma/mean | <= 2.5 % | 1.02 % | tt, 30 samples |
+| opamp_offset (stretch) | op-amp input offset sigma | <= 0.8 mV | 1.06 mV, missed | tt, 16 samples |
+| noise_budget (stretch) | three sigma of VREF noise, 10 Hz to 1 MHz | <= 500 uV | 467.8 uV | ff_hot |
+| model_box (stretch) | the model's box drift | <= 75 ppm/C | 25.8 ppm/C | ff_hot |
+
+signoff's own table labels the rows of this configuration as met on the schematic. The netlist of
+every run (`cells.spice` in its folder under `build/signoff/keiro_vref/spec/`) holds bgr_core as
+extracted by Magic, with the other four blocks from their schematics. The run ends `SIGNOFF PASS`.
 
 The extracted core's own configuration, `signoff/bgr_core.toml`, checks the drawn core alone: zero
 DRC errors (Magic, and KLayout on one thread), an LVS match, and row `tap_settle` (the output tap
-settling to 0.5 mV after a code step from 7 to 8, at most 1000 ns) at 63.3 ns (tt), 63.0 ns
-(ss_cold) and 58.6 ns (ff_hot) on the extracted core against 62.1, 65.2 and 57.7 ns on the
-schematic (`signoff sim signoff/bgr_core.toml core_step --schematic`). The drawn core measures
-379.8 um by 203.7 um (77,371 um2):
+settling to 0.5 mV after a code step from 7 to 8, at most 1000 ns, with the comparator's test mux
+and preamp, 1 pF and a CMOS input on VREF) at 8.7 ns (tt), 36.7 ns (ss_cold) and 36.6 ns (ff_hot) on
+the extracted core, in the same CI run, which ends `SIGNOFF PASS`. The drawn core measures 379.8 um
+by 203.7 um (77,371 um2):
 
 ![Drawn bandgap core](doc/plots/bgr_core_layout.png)
 
@@ -127,8 +137,9 @@ tests and signs off every configuration in `signoff/`:
     bash .ci/run
 
 `.ci/run` calls `make check`, which is the project's test command. Only a last line of
-`SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPEN` means that everything that failed
-is on the pending list, which is the state of the project today.
+`SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPEN` would mean that everything that
+failed is on the pending list. Both configurations end `SIGNOFF PASS` today. The one item left in
+`signoff/pending` is the stretch row `opamp_offset`, which gates nothing.
 
 ## Ports
 

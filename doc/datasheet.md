@@ -1,109 +1,233 @@
 # keiro-vref datasheet
 
-keiro-vref gives a 600 mV reference from a 1.6 V to 2.0 V supply over -30 C to 100 C. Its output
-is trimmed in 16 steps of about 5.9 mV by a search that runs on the chip against a target voltage
-forced by the tester. A 3-bit code sets its temperature coefficient. It draws 29 uA in normal mode.
+keiro-vref is a 600 mV reference for a 1.6 V to 2.0 V supply over -30 C to 100 C, a hard macro on
+SKY130. An op-amp equalises two pnp branches with a 1:8 area ratio, and the mirrored sum of their
+PTAT and CTAT currents flows through a tapped output string, so that VREF is set by resistor
+ratios. The output is trimmed in 16 steps of about 5.9 mV by a binary search that runs on the chip
+against a target voltage forced by the tester, and a 3-bit code sets the temperature coefficient.
+It draws 29.7 uA in normal mode. After the trim VREF stays within 596.1 mV to 598.9 mV over
+-30 C to 100 C at the three sign-off corners.
 
-Every figure in this datasheet is a simulation with the bandgap core as extracted from its drawn
-layout (`layout/bgr_core.tcl`; devices and wire capacitance, no wire resistance) and the other four
-blocks (bias, op-amp, start-up, comparator) as transistor-level schematics on the SKY130 kit, with
-junction areas and estimated wire loads. The search logic runs in ngspice through d_cosim. Each
-figure comes from `signoff run signoff/keiro_vref.toml` as run by `.ci/run` on 2026-12-25, bench and
-corner as named. The corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.6 V, -30 C, resistors and
-capacitors high) and ff_hot (ff, 2.0 V, 100 C, resistors and capacitors low). The README's
-results table gives the schematic figure beside each.
+Every figure below names the run that made it and says whether it comes from the extracted core,
+the schematic or the model. **Extracted core** means the bandgap core as extracted from its drawn
+layout (devices and wire capacitance, no wire resistance) with the bias block, op-amp, start-up
+and comparator as transistor-level schematics on the kit, with junction areas and estimated wire
+loads, and the search logic in ngspice through d_cosim. Unless a figure says otherwise, it comes
+from `signoff run signoff/keiro_vref.toml` as run by `.ci/run` on 2026-12-25 (commit 5d60b11). The
+corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -30 C, resistors and capacitors high) and ff_hot
+(ff, 2.0 V, 100 C, resistors and capacitors low).
 
-## Operation
+## Ports
 
-In normal mode (TEST_EN low), OTRIM selects the output tap, TCTRIM the TC tap, and the comparator
-and the logic are unpowered or held in reset. CODE repeats OTRIM. VREF never depends on VTEST in
-this mode.
+| port | dir | function |
+|---|---|---|
+| VDD, VSS | supply | 1.6 V to 2.0 V, one domain for analog and logic |
+| CLK | in | 100 kHz tester clock; may be absent in normal mode |
+| TEST_EN | in | high for test mode; low holds the logic in reset and unpowers the comparator. Must be low while VDD ramps |
+| START | in | a rising edge in test mode starts a search; any width |
+| VTEST | analog in | tester-forced target, 600 mV; reaches only the comparator, through the test mux |
+| OTRIM[3:0] | in | output trim code in normal mode (later from fuses) |
+| TCTRIM[2:0] | in | TC code of the R1 string, static, both modes |
+| VREF | analog out | the reference, for a CMOS input and up to 1 pF |
+| CODE[3:0] | out | the code on the output string: the search result in test mode, OTRIM in normal mode |
+| DONE | out | high once a search has ended, until TEST_EN falls or START rises again |
 
-To trim a part:
+## Operating conditions
+
+| parameter | min | max |
+|---|---|---|
+| supply VDD | 1.6 V | 2.0 V |
+| temperature | -30 C | 100 C |
+| load on VREF | | a CMOS input and 1 pF |
+| supply ramp at power-up | 10 us | 1 ms (both simulated) |
+| CLK in test mode | | 100 kHz |
+| VTEST in test mode | trim window, see below | |
+
+## Normal operation
+
+In normal mode (TEST_EN low) OTRIM selects the output tap and TCTRIM the TC tap. The logic is held
+in reset, the comparator is unpowered and CODE repeats OTRIM. VREF does not depend on VTEST in this
+mode: its largest change as VTEST sweeps from 0 V to the supply is below 0.001 uV, and
+1.50 uV for VTEST edges of 10 ns through 1 kOhm (limit 100 uV).
+
+VREF comes up by itself. A start-up circuit holds the op-amp and pulls the mirror gate down until
+the core's Q1 conducts, and lets go near the peak of the core's own direction signal va - vt. The
+bias block has its own start-up. After a 10 us supply ramp from 0 V, VREF is within 1 % of its final
+value after 28.5 us, 37.0 us and 26.3 us at tt, ss_cold and ff_hot
+(limit 50 us).
+
+![Start-up](plots/startup.png)
+
+VREF through a 10 us supply ramp from 0 V, `startup` bench, extracted core.
+
+## Trimming
+
+The tester trims each part once, at 27 C, and fuses the code as OTRIM:
 
 1. Hold TEST_EN low while VDD ramps, and wait 50 us.
-2. Set TCTRIM to the part's TC code (4 unless characterisation says otherwise) and force
-   VTEST = 600 mV.
+2. Set TCTRIM to 4 and force VTEST = 600 mV.
 3. Raise TEST_EN, run CLK at 100 kHz, and wait 20 us for the comparator.
 4. Pulse START high. DONE falls at once and rises again within 12 clock cycles.
-5. Read CODE once DONE is high. Fuse it as OTRIM.
+5. Read CODE once DONE is high. A code of 0 or 15 means that the target lies outside the trim
+   window: treat it as a failed trim. Otherwise fuse CODE as OTRIM.
 
-A START pulse of any width starts a new search, and DONE stays low until that search has ended, so
-a DONE seen high after START always belongs to the new result. The search ends on the code whose
-VREF is nearest VTEST. A target outside the trim window (about 557 mV to 645 mV at the middle TC
-code) ends at code 0 or code 15 with DONE high: treat those two codes as a failed trim.
+For each bit from 3 down to 0 the search sets the bit, then compares VTEST with the tap half a step
+below the trial code and clears the bit if that tap is above VTEST. It therefore ends on the code
+whose VREF is nearest VTEST, within the comparator's offset. A START pulse of any width starts a new
+search, and DONE stays low until that search has ended.
+
+![Search](plots/search_tt.png)
+
+The whole-circuit search at tt, `search` bench, extracted core: the supply ramps from 0 V, TEST_EN
+rises at 40 us and START at 71 us. The search tries codes 8, 4, 6 and 7 and ends on code
+7 with VREF at 598.3 mV.
+
+### Trim window and trim map
+
+At TCTRIM 4 and 27 C the 16 codes span the window below, in steps of about 5.87 mV. The full
+16 by 8 map of VREF against output and TC code, with each TC code's box drift, is in
+[the trim map](trim_map.md) (model, `make trim-map`).
+
+| corner | code 0 | code 15 | window margin about 600 mV | source |
+|---|---|---|---|---|
+| tt | 557.4 mV | 645.4 mV | 42.6 mV | model, `model_map` bench |
+| ss_cold | 558.0 mV | 646.1 mV | 42.0 mV | model, `model_map` bench |
+| ff_hot | 556.8 mV | 644.7 mV | 43.2 mV | model, `model_map` bench |
+| tt | 557.3 mV | 645.3 mV | | extracted core, `search` bench's code sweep |
+
+![Trim map](plots/trim_map.png)
+
+VREF at 27 C against the output code for each TC code at tt, and each TC code's box drift at
+OTRIM 8 at the three corners (model, `make trim-map`).
+
+### Trimmed distribution
+
+`make tester` runs the trim procedure above with the search logic around the model on 200 model
+parts a corner, drawn with fixed seeds from the mismatch runs' sigmas ([review runs](review-runs.md)), and
+then holds each part's code over -30 C to 100 C and 1.6 V to 2.0 V.
+
+| corner | trimmed VREF, min to max | mean, sigma | yield in 588 mV to 612 mV |
+|---|---|---|---|
+| tt | 594.32 mV to 603.39 mV | 599.58 mV, 1.86 mV | 200 of 200 |
+| ss_cold | 594.35 mV to 603.60 mV | 599.27 mV, 1.75 mV | 200 of 200 |
+| ff_hot | 594.45 mV to 604.10 mV | 599.33 mV, 1.84 mV | 200 of 200 |
+
+These are model figures. On the transistors, 16 fixed-seed mismatch samples at tt searched at 27 C
+and held from -30 C to 100 C read 595.4 mV to 602.0 mV
+(`trim_temp` bench, extracted core).
 
 ## Electrical characteristics
 
+Extracted core, `signoff run signoff/keiro_vref.toml`. The last two rows are model figures, from block runs at the same corner.
+
 | parameter | condition | tt | ss_cold | ff_hot | limit | bench |
 |---|---|---|---|---|---|---|
-| VREF after the search | VTEST = 600 mV | 598.3 mV | 598.1 mV | 602.0 mV | 588 to 612 mV | search |
-| search error | against VTEST | 0.28 LSB | 0.33 LSB | 0.34 LSB | <= 1 LSB | search |
-| searched code (ideal code) | VTEST = 600 mV | 7 (7) | 7 (7) | 8 (8) | within 1 | search |
-| trim step (LSB) | mean over 16 codes | 5.87 mV | 5.86 mV | 5.84 mV | | search |
-| trim window | code 0 to code 15 | 557.3 to 645.3 mV | 557.0 to 645.0 mV | 555.2 to 642.9 mV | | search |
-| trimmed VREF over temperature | code searched at 27 C, -30 C to 100 C | 596.5 to 598.4 mV | 597.1 to 598.9 mV | 596.1 to 597.9 mV | 588 to 612 mV | trim_temp |
-| box drift | -30 C to 100 C, TCTRIM 4, OTRIM 8 | 23.6 ppm/C | 24.3 ppm/C | 22.1 ppm/C | <= 75 ppm/C | tempco |
+| VREF after the search | VTEST = 600 mV, at the corner | 598.3 mV | 598.1 mV | 602.0 mV | 588 to 612 mV | search |
+| search error | against VTEST | 0.282 LSB | 0.332 LSB | 0.338 LSB | <= 1 LSB | search |
+| searched code against the ideal code | | 0 | 0 | 0 | <= 1 | search |
+| trimmed VREF over temperature | searched at 27 C, held, -30 C to 100 C | 596.5 to 598.4 mV | 597.0 to 598.9 mV | 596.1 to 597.9 mV | 588 to 612 mV | trim_temp |
+| box drift | -30 C to 100 C, TCTRIM 4, OTRIM 8 | 23.6 ppm/C | 24.2 ppm/C | 22.2 ppm/C | <= 75 ppm/C | tempco |
 | DC supply rejection | 1.6 V, -30 C, process of the corner | 70.6 dB | 74.3 dB | 59.6 dB | >= 48 dB | psrr |
 | supply rejection at 1 MHz | 1 pF on VREF | 25.6 dB | 25.5 dB | 25.9 dB | >= 25 dB (stretch) | psrr |
-| supply current | normal mode, after start-up | 29.3 uA | | | <= 60 uA | idd |
-| start-up, VREF within 1 % | 0 V to VDD in 10 us | 32.0 us | 38.3 us | 27.0 us | <= 50 us | startup |
-| start-up, bias within 5 % | same ramp | 12.6 us | 14.3 us | 11.0 us | <= 25 us | startup |
-| recovery after a dip to 1.0 V | 20 us dip, from the supply's return | 25.3 us | 21.3 us | 14.7 us | <= 50 us | startup, dip = 1 |
-| op-amp loop phase margin | loop broken at vg | 61.8 deg | 66.3 deg | 57.7 deg | >= 50 deg | loop |
-| VREF change with VTEST | TEST_EN low, VTEST 0 V to VDD | < 0.001 uV | < 0.001 uV | < 0.001 uV | <= 100 uV | isolation |
-| VREF excursion with VTEST edges | TEST_EN low, 0 V to VDD through 1 kOhm, 10 ns edges | 0.1 uV | 0.1 uV | 4.9 uV | <= 100 uV | isolation_edges |
-| comparator decision time | 0.5 mV overdrive, 555 mV | 7.4 ns | 8.7 ns | 7.6 ns | <= 1 us | comparator |
-| comparator off current | TEST_EN low | 0.010 nA | 0.009 nA | 0.038 nA | <= 10 nA | comparator |
+| supply current | normal mode, after start-up | 29.7 uA | | | <= 60 uA | idd |
+| start-up, VREF within 1 % | 0 V to VDD in 10 us | 28.5 us | 37.0 us | 26.3 us | <= 50 us | startup |
+| start-up, bias within 5 % | same ramp | 12.7 us | 14.3 us | 11.0 us | <= 25 us | startup |
+| recovery after a dip to 1.0 V | 20 us dip, from the supply's return | 25.8 us | 20.6 us | 15.7 us | <= 50 us | startup |
+| op-amp loop phase margin | loop broken at vg | 61.8 deg | 66.3 deg | 57.8 deg | >= 50 deg | loop |
+| VREF change with VTEST | TEST_EN low, VTEST 0 V to VDD | below 0.001 uV | below 0.001 uV | below 0.001 uV | <= 100 uV | isolation |
+| VREF excursion with VTEST edges | TEST_EN low, 10 ns edges through 1 kOhm | 0.100 uV | 0.100 uV | 1.50 uV | <= 100 uV | isolation_edges |
+| output noise, 10 Hz to 1 MHz | normal mode, three sigma | 411.4 uV | 368.4 uV | 467.8 uV | <= 500 uV (stretch) | noise |
+| comparator decision time | 0.5 mV overdrive, 555 mV | 7.41 ns | 8.73 ns | 7.58 ns | <= 1 us | comparator |
+| comparator off current | TEST_EN low | 0.01 nA | 0.0085 nA | 0.038 nA | <= 10 nA | comparator |
+| model against transistors | trimmed VREF, -30 C to 100 C, at the transistors' code | 0.105 mV | 0.190 mV | 0.285 mV | <= 1.5 mV | model |
+| model box drift | TCTRIM 4, OTRIM 8 (model) | 25.5 ppm/C | 24.9 ppm/C | 25.8 ppm/C | | model_map |
 
-Mismatch, 16 fixed-seed samples at tt (`search`): VREF after the search 597.6 mV to 602.0 mV,
-codes 5 to 9, every code equal to the ideal code. The same search at 27 C with its code then held
-from -30 C to 100 C (`trim_temp`, 16 samples at tt): VREF 595.4 mV to 602.0 mV over temperature,
-codes 5 to 9, every code equal to the ideal code. Box drift at TCTRIM 4 and OTRIM 8 over
-16 samples at tt (`tempco`): 13.1 ppm/C to 31.7 ppm/C. Untrimmed VREF at OTRIM 8 over 30 samples
-(`untrimmed`): sigma/mean 1.02 %. Start-up over 16 samples at ss_cold and ff_hot
-(`startup_mismatch`): all within 39.6 us. Release margin of the start-up over 16 samples at
-ss_cold (`release`): at least 5.4 mV (limit 4 mV). Comparator offset three sigma, 16 samples at
-tt: 1.18 mV. Op-amp input offset sigma, 16 samples at tt: 0.88 mV, above its 0.8 mV stretch
-budget (`signoff/pending`).
+Mismatch, 16 fixed-seed samples at tt unless named: VREF after the search 597.6
+mV to 602.0 mV (`search`); box drift 13.1 ppm/C to
+31.8 ppm/C (`tempco`); untrimmed VREF sigma/mean 1.02 % over
+30 samples (`untrimmed`); start-up at most 37.4 us over 16 samples at ss_cold and
+ff_hot; start-up release margin at least 23.6 mV over 16 samples at ss_cold
+(`release`, limit 4 mV; 200-sample runs in [review runs](review-runs.md)); comparator offset three sigma
+1.18 mV; op-amp input offset sigma 1.06 mV (stretch budget
+0.8 mV).
 
-Noise is not characterised yet. ngspice's devices are silent in transient, so the noise of the
-clocked search will be an estimate from `.noise` on the normal-mode circuit.
+## VREF against temperature
+
+![Trimmed VREF against temperature](plots/vref_trimmed.png)
+
+Trimmed VREF against temperature at each corner: the code searched at 27 C against 600 mV, held
+on the CODE pins in normal mode (`trim_temp` bench, extracted core, TCTRIM 4).
+
+![VREF against temperature](plots/vref_temperature.png)
+
+VREF at the fixed codes TCTRIM 4 and OTRIM 8 (`tempco` bench, extracted core).
+
+## Supply rejection and loop gain
+
+![Supply rejection](plots/psrr.png)
+
+Supply rejection of VREF with 1 pF of load at each corner's own supply (`psrr` bench, extracted
+core).
+
+![Loop gain](plots/loop_gain.png)
+
+Loop gain and phase of the op-amp around the core, broken at vg by Middlebrook's double injection
+(`loop` bench, extracted core).
+
+## Noise
+
+The noise figures come from `.noise` on the normal-mode circuit (`noise` bench, extracted core,
+default sparse solver). ngspice has no periodic noise analysis and its devices are silent in
+transient, so the noise that the search sees is an estimate from this normal-mode run, not a
+simulation of the clocked comparator.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| density at 10 Hz | 6770 nV/sqrt(Hz) | 6810 nV/sqrt(Hz) | 6640 nV/sqrt(Hz) |
+| density at 1 kHz | 792 nV/sqrt(Hz) | 790 nV/sqrt(Hz) | 789 nV/sqrt(Hz) |
+| density at 100 kHz | 194 nV/sqrt(Hz) | 165 nV/sqrt(Hz) | 232 nV/sqrt(Hz) |
+| rms, 0.1 Hz to 10 Hz | 47.0 uV | 47.2 uV | 46.5 uV |
+| rms, 10 Hz to 1 MHz | 137 uV | 123 uV | 156 uV |
+
+The trimmed-VREF budget gives noise 0.5 mV, against which three sigma of the 10 Hz to 1 MHz
+figure reads 467.8 uV at worst. The same deck checks that the kit's poly resistor
+makes noise: one string unit alone reads 5.77 nV/sqrt(Hz) at 1 kHz and 27 C against 5.77 nV/sqrt(Hz)
+from 4kTR.
+
+![Noise](plots/noise.png)
+
+## Model
+
+`model/keiro_vref_model.sv` is a real-number SystemVerilog model of the macro (Icarus). Its inputs
+are temperature, VDD, CODE and half, TCTRIM, VTEST, TEST_EN and the comparator strobe, and its
+outputs VREF and cmp. It solves the core as the circuit is, from a parameter file written by block
+runs at one corner (the `model` and `model_map` benches): the unit resistor over temperature, Q1
+alone at three currents and temperatures, Q1 against the eight Q2, the op-amp's systematic offset
+at its loop point and the mirror at its working levels at two supplies. It never takes the whole
+circuit's VREF as a parameter. `model/params_tt.txt` is the typical set (`make model-params`).
+
+| figure | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| largest difference from the transistors over -30 C to 100 C | 0.105 mV | 0.190 mV | 0.285 mV | <= 1.5 mV |
+| model's searched code against the transistors' | 0 | 0 | 0 | <= 1 |
+
+## Search logic
+
+The search logic (`rtl/trim_ctrl.sv`) passes its self-checking bench around the model with
+0 failed checks (`logic` bench: every step position and decision point at comparator
+offsets of -2, 0 and +2 mV against the exact expected code, targets outside the window, START
+pulses of 1 us and 50 us, START during a search, TEST_EN falling mid-search, power-up with TEST_EN
+high, normal mode). Its Icarus reset test finds 0 unknown outputs. Through the
+kit's stock OpenROAD flow on sky130hd it routes with 0 violations, and its worst slack
+with a 5 % derate, each corner timed in its own OpenSTA session, is 998.9 ns for setup and
+0.206 ns for hold (`flow` bench, 105 cells, 907 um2 of cell area).
 
 ## Layout
 
 The bandgap core (`bgr_core`: pnp array, resistor strings with both trees, mirror and the 36 pF
 string-top filter) is drawn by `layout/bgr_core.tcl` and measures 379.8 um by 203.7 um
-(77,371 um2, `signoff run signoff/bgr_core.toml`). The bias block, op-amp, start-up and comparator
-are simulated from their schematics and the logic from its RTL; only the core is drawn.
+(77,371 um2, `signoff run signoff/bgr_core.toml`). It passes DRC in Magic and KLayout and matches
+its schematic in LVS. The other analog blocks are simulated from their schematics and the logic
+from its RTL.
 
 ![Drawn core](plots/bgr_core_layout.png)
-
-## Curves
-
-The curves are drawn by `scripts/plot_datasheet.py` from the runs of the same `signoff run`, with
-the extracted core.
-
-![VREF against temperature](plots/vref_temperature.png)
-
-VREF against temperature at the three corners, `tempco` bench, TCTRIM 4 and OTRIM 8.
-
-![Start-up](plots/startup.png)
-
-VREF through a 10 us supply ramp from 0 V, `startup` bench. The 36 pF filter on the output
-string's top sets the final rise.
-
-![Loop gain](plots/loop_gain.png)
-
-Loop gain and phase of the op-amp around the core, `loop` bench (Middlebrook's double injection at
-vg).
-
-![Supply rejection](plots/psrr.png)
-
-Supply rejection of VREF with 1 pF of load, `psrr` bench at each corner's own supply.
-
-![Search](plots/search_tt.png)
-
-The whole-circuit search at tt, `search` bench: the supply ramps from 0 V, TEST_EN rises at 40 us
-and START at 71 us. The search tries code 8, then 4, 6 and 7, and ends on code 7 with VREF at
-598.3 mV.

@@ -1,12 +1,13 @@
 # Review runs
 
-These runs support the design review (`doc/design_review.rst`) and do not gate CI. Every figure
-here is from the schematic (`--schematic`: the core's drawn layout is not used). The first four
-sections are repeated by `make review-runs`, which writes each run's output under
-`build/review/`; the last by `make crossings JOBS=6`, under `build/crossings/`. Both were run on
-2026-12-25, the review runs at commit 8d42a71 and the crossing run at commit 1306f6c, after the
-string-top filter went from 16 to 24 plates. The filter does not enter the review runs' benches
-(loop, release, comparator, op-amp).
+These runs support the design review (`doc/design_review.rst`) and do not gate CI. The first four
+sections come from `make review-runs`, which writes each run's output under `build/review/`, and
+are schematic figures (`--schematic`: the core's drawn layout is not used). They were run on
+2026-12-25 at commit 8d42a71, except the start-up release point, which was run again after the
+start-up changed. The crossing corners come from `make crossings JOBS=4` (schematic,
+`build/crossings/`), the release distributions from `make release-runs` (extracted core,
+`build/release-runs/`), and the model's runs from `make trim-map` and `make tester`
+(`build/model-runs/`), all on 2026-12-25 on the start-up with the single dummy pnp.
 
 ## Loop at ss_cold over the TC code
 
@@ -59,42 +60,86 @@ its output at the copy's vg (T4 of the design review).
 
 ## Crossing corners
 
-`make crossings JOBS=6` runs `scripts/crossings.sh` on `scripts/crossings.toml`, which includes
+`make crossings JOBS=4` runs `scripts/crossings.sh` on `scripts/crossings.toml`, which includes
 `signoff/keiro_vref.toml` and adds twelve corners: ss transistors with low resistors and
 capacitors and ff transistors with high ones, each at 1.6 V and 2.0 V and at -30 C and 100 C; sf
 and fs at (1.6 V, -30 C) and (2.0 V, 100 C). It runs each block's bench (ibias, corner_op,
 release, comparator, loop, opamp) and the whole-circuit search and startup benches at every one,
-with `--samples 0`, and counts a run failed on a bad exit or a missed row. The run took 8 min 34 s
-on 6 cores and ended `0 failed`: every row that these benches carry was met at every crossing
-corner. Rows with samples only (`startup_release_margin`, `comparator_offset`,
-`opamp_offset` and the mismatch rows) are left out by `--samples 0`; their benches' figures are
-below. Row `loop_pm_cold_2v0` sets 2.0 V and -30 C itself, so it reads the process and passives of
-each corner at that point. The op-amp runs at each corner's own supply and temperature
-(`--at vdd=... --at temp=...`) in place of its rows' 1.6 V and -30 C.
+with `--samples 0`, and counts a run failed on a bad exit or a missed row. The run took 10 min 45 s
+on 4 cores at commit 5bcfefa. It ended `1 failed`: the release bench at sf_2v0_hot gave no figure,
+because its measure of the ideal threshold (va crossing the dummy's VBE) fell outside the fine
+sweep once the release is taken where the detector flips. That measure was removed from the
+bench, and the same run at sf_2v0_hot then read a margin of 40.4 mV
+(`signoff sim scripts/crossings.toml release --corner sf_2v0_hot --schematic --samples 0`).
+Every other row that these benches carry was met at every crossing corner. Rows with samples
+only (`startup_release_margin`, `comparator_offset`, `opamp_offset` and the mismatch rows) are
+left out by `--samples 0`. Row `loop_pm_cold_2v0` sets 2.0 V and -30 C itself, so it reads the
+process and passives of each corner at that point. The op-amp runs at each corner's own supply and
+temperature (`--at vdd=... --at temp=...`) in place of its rows' 1.6 V and -30 C.
 
 | corner | search: VREF, code (ideal), error | startup | ibias start-up | dip recovery | loop PM | op-amp A0 | release share, va - vt |
 |---|---|---|---|---|---|---|---|
-| ss_lowrc_1v6_cold | 597.67 mV, 7 (7), 0.40 LSB | 26.8 us | 13.5 us | 9.5 us | 62.5 deg | 81.2 dB | 58 %, 13.9 mV |
-| ss_lowrc_1v6_hot | 602.70 mV, 8 (8), 0.46 LSB | 28.5 us | 13.1 us | 17.5 us | 62.3 deg | 85.0 dB | 35 %, 21.6 mV |
-| ss_lowrc_2v0_cold | 597.63 mV, 7 (7), 0.40 LSB | 24.4 us | 11.7 us | 11.0 us | 63.4 deg | 85.2 dB | 58 %, 12.2 mV |
-| ss_lowrc_2v0_hot | 602.72 mV, 8 (8), 0.47 LSB | 26.4 us | 11.6 us | 17.8 us | 62.5 deg | 86.4 dB | 36 %, 21.8 mV |
-| ff_highrc_1v6_cold | 597.36 mV, 7 (7), 0.45 LSB | 36.8 us | 13.9 us | 17.5 us | 63.6 deg | 81.8 dB | 58 %, 14.6 mV |
-| ff_highrc_1v6_hot | 602.16 mV, 8 (8), 0.37 LSB | 38.9 us | 13.4 us | 23.4 us | 63.6 deg | 83.1 dB | 39 %, 27.9 mV |
-| ff_highrc_2v0_cold | 597.30 mV, 7 (7), 0.46 LSB | 34.5 us | 12.2 us | 9.6 us | 63.8 deg | 83.2 dB | 59 %, 15.7 mV |
-| ff_highrc_2v0_hot | 602.21 mV, 8 (8), 0.38 LSB | 37.6 us | 11.9 us | 23.5 us | 63.8 deg | 83.8 dB | 40 %, 28.8 mV |
-| sf_1v6_cold | 601.80 mV, 8 (8), 0.31 LSB | 31.6 us | 13.8 us | 17.6 us | 64.8 deg | 80.9 dB | 58 %, 13.7 mV |
-| sf_2v0_hot | 601.06 mV, 8 (8), 0.18 LSB | 31.9 us | 11.8 us | 24.6 us | 64.8 deg | 85.4 dB | 37 %, 25.8 mV |
-| fs_1v6_cold | 598.38 mV, 7 (7), 0.28 LSB | 31.3 us | 13.7 us | 23.3 us | 61.1 deg | 82.4 dB | 58 %, 15.2 mV |
-| fs_2v0_hot | 597.44 mV, 7 (7), 0.44 LSB | 31.0 us | 11.6 us | 17.1 us | 61.5 deg | 84.4 dB | 39 %, 27.4 mV |
+| ss_lowrc_1v6_cold | 597.67 mV, 7 (7), 0.40 LSB | 25.1 us | 13.5 us | 9.0 us | 62.5 deg | 81.2 dB | 67 %, 27.2 mV |
+| ss_lowrc_1v6_hot | 602.70 mV, 8 (8), 0.46 LSB | 27.4 us | 13.1 us | 17.9 us | 62.3 deg | 85.0 dB | 45 %, 40.8 mV |
+| ss_lowrc_2v0_cold | 597.63 mV, 7 (7), 0.40 LSB | 21.5 us | 11.6 us | 9.5 us | 63.5 deg | 85.2 dB | 69 %, 27.0 mV |
+| ss_lowrc_2v0_hot | 602.72 mV, 8 (8), 0.47 LSB | 23.8 us | 11.6 us | 18.5 us | 62.6 deg | 86.4 dB | 45 %, 40.2 mV |
+| ff_highrc_1v6_cold | 597.36 mV, 7 (7), 0.45 LSB | 35.0 us | 14.0 us | 18.8 us | 63.6 deg | 81.8 dB | 69 %, 26.9 mV |
+| ff_highrc_1v6_hot | 602.16 mV, 8 (8), 0.37 LSB | 37.4 us | 13.4 us | 24.5 us | 63.7 deg | 83.1 dB | 53 %, 41.5 mV |
+| ff_highrc_2v0_cold | 597.30 mV, 7 (7), 0.46 LSB | 33.2 us | 12.2 us | 16.9 us | 63.9 deg | 83.2 dB | 69 %, 26.9 mV |
+| ff_highrc_2v0_hot | 602.21 mV, 8 (8), 0.38 LSB | 35.0 us | 11.9 us | 24.8 us | 63.8 deg | 83.8 dB | 52 %, 41.8 mV |
+| sf_1v6_cold | 601.80 mV, 8 (8), 0.31 LSB | 30.3 us | 13.8 us | 17.3 us | 64.9 deg | 80.9 dB | 67 %, 27.2 mV |
+| sf_2v0_hot | 601.06 mV, 8 (8), 0.18 LSB | 29.9 us | 11.8 us | 25.0 us | 64.8 deg | 85.4 dB | 45 %, 40.4 mV (rerun) |
+| fs_1v6_cold | 598.38 mV, 7 (7), 0.28 LSB | 29.9 us | 13.7 us | 23.6 us | 61.1 deg | 82.4 dB | 65 %, 26.7 mV |
+| fs_2v0_hot | 597.44 mV, 7 (7), 0.44 LSB | 30.3 us | 11.6 us | 18.9 us | 61.5 deg | 84.4 dB | 50 %, 41.8 mV |
 
 Limits: search error at most 1 LSB, VREF 588 mV to 612 mV, startup 50 us, ibias start-up 25 us,
-dip recovery 50 us, loop phase margin 50 deg, A0 80 dB. The slow-ramp case (1 ms ramp) read a late
-time of 0 us at every corner. Other figures of the same run: tree overdrive at least 0.108 V
-(R1 tree, ss_lowrc_1v6_cold; limit 0.1 V) and 0.280 V (Rout tree, fs_1v6_cold); comparator
-decision time 3.7 ns to 18.4 ns (slowest at ss_lowrc_1v6_hot; limit 1 us) and off current at most
-0.042 nA (sf_2v0_hot; limit 10 nA); op-amp supply sensitivity at most 0.098 mV/V (sf_1v6_cold;
-limit 0.2 mV/V); bias current 0.71 uA (ff_highrc_1v6_cold) to 1.34 uA (ss_lowrc_2v0_hot).
+dip recovery 50 us, loop phase margin 50 deg, A0 80 dB, release margin 4 mV. The slow-ramp case
+(1 ms ramp) read a late time of 0 us at every corner. Other figures of the same run: tree
+overdrive at least 0.108 V (R1 tree, ss_lowrc_1v6_cold; limit 0.1 V) and 0.280 V (Rout tree,
+fs_1v6_cold); comparator decision time 3.7 ns to 19.1 ns (slowest at ss_lowrc_1v6_hot; limit
+1 us) and off current at most 0.042 nA (sf_2v0_hot; limit 10 nA); op-amp supply sensitivity at
+most 0.098 mV/V (sf_1v6_cold; limit 0.2 mV/V).
 
 The least margins are A0 at sf_1v6_cold (80.9 dB against 80 dB) and the R1 tree's overdrive at
-ss_lowrc_1v6_cold (0.108 V against 0.1 V). No block stopped working at a crossing corner, so no
-crossing corner was added as a row.
+ss_lowrc_1v6_cold (0.108 V against 0.1 V). Against the earlier start-up with four dummies, the
+release margin at the cold crossings rose from 12.2 mV to 15.7 mV to 26.7 mV to 27.2 mV, and the
+start-up times fell by up to 3 us. No block stopped working at a crossing corner, so no crossing
+corner was added as a row.
+
+## Model trim map and tester procedure
+
+These figures come from the real-number model (`model/keiro_vref_model.sv`), with parameters from
+block runs at each corner: the core's devices are kit devices at the schematic's sizes, the
+op-amp and the bias block their schematics. `make trim-map` and `make tester` first run
+`signoff sim signoff/keiro_vref.toml model_map --corner C --samples 0` at tt, ss_cold and ff_hot
+(`make model-runs`). Both ended with no failure, in 27 s and 102 s.
+
+`make trim-map` writes `doc/trim_map.md` (VREF at 27 C for the 16 output codes by the 8 TC codes)
+and `doc/plots/trim_map.png`. Box drift at OTRIM 8 over -30 C to 100 C, in ppm/C:
+
+| TC code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 150.9 | 108.6 | 67.1 | 33.1 | 25.5 | 54.3 | 90.7 | 128.2 |
+| ss_cold | 151.6 | 109.3 | 67.9 | 33.7 | 24.9 | 53.4 | 89.6 | 127.1 |
+| ff_hot | 150.6 | 108.2 | 66.6 | 32.7 | 25.8 | 54.8 | 91.3 | 128.9 |
+
+The least drift is at TC code 4 at every corner, as on the transistors (`tempco` bench at TC code 4:
+23.6, 24.2 and 22.2 ppm/C, extracted core). At TC code 4 the window runs from 557.4 mV (code 0) to
+645.4 mV (code 15) at tt, 558.0 mV to 646.1 mV at ss_cold and 556.8 mV to 644.7 mV at ff_hot.
+
+`make tester` runs the datasheet's trim procedure with `rtl/trim_ctrl.sv` around the model on
+200 model parts a corner from `model/population.txt`, which `scripts/tester.py --draw` writes with
+fixed seeds. The draws are an op-amp input offset of sigma 0.88 mV and a comparator offset of sigma
+0.393 mV (rows `opamp_offset` and `comparator_offset` of the CI run before this change, extracted
+core), and a mirror term of sigma 0.591 %: the 1.02 % untrimmed sigma of row `untrimmed_sigma`
+less the op-amp's share, with the model's gain of 5.71 from op-amp input to VREF. Each part is
+trimmed at 27 C and the corner's supply, then held over -30 C to 100 C and 1.6 V, 1.8 V and 2.0 V.
+
+| corner | trimmed VREF min, max | mean, sigma | codes | yield, 588 mV to 612 mV |
+|---|---|---|---|---|
+| tt | 594.32 mV, 603.39 mV | 599.58 mV, 1.86 mV | 5 to 10 | 200 of 200 |
+| ss_cold | 594.35 mV, 603.60 mV | 599.27 mV, 1.75 mV | 4 to 10 | 200 of 200 |
+| ff_hot | 594.45 mV, 604.10 mV | 599.33 mV, 1.84 mV | 4 to 10 | 200 of 200 |
+
+At every corner VTEST = 540 mV ended on code 0 (556.8 mV to 558.0 mV) and VTEST = 670 mV on code 15
+(644.7 mV to 646.1 mV), and both were flagged as failed trims.
