@@ -34,8 +34,10 @@ check: all test
 	./scripts/signoff_all.sh
 
 # Whole-circuit search at the typical corner, nominal run only
+# The supply, temperature and test pin are given, so that the rows that run the search
+# bench elsewhere (2.0 V and -30 C) share this one run.
 search-tt: cosim layout
-	$(SIGNOFF) sim $(CONFIG) search --corner tt --samples 0
+	$(SIGNOFF) sim $(CONFIG) search --corner tt --samples 0 --at vdd=1.8 --at temp=27 --at vtest=0.6
 
 # Review runs that do not gate CI (results in doc/review-runs.md)
 review-runs: cosim
