@@ -49,10 +49,12 @@ meas dc vg_work when dv=0 cross=last
 meas dc i_work find ibr at=vg_work
 meas dc dv_peak_mv max dv
 
-* Sweep again in 1 mV steps around the release. The sweep starts 20 mV of gate above it, outside
-* the detector's hysteresis, so that its first point cannot land in the released state.
+* Sweep again in 1 mV steps from 20 mV of gate above the coarse release, outside the detector's
+* hysteresis, so that the first point cannot land in the released state. Run on to the working
+* point, because a coarse step can jump to the released state early, while the fine steps follow
+* the unreleased state to its real end (30 mV later in one draw at ss_cold).
 let fine_start = vg_coarse + 0.02
-let fine_stop = vg_coarse - 0.01
+let fine_stop = vg_work + 0.002
 dc VG $&fine_start $&fine_stop -1m
 let ibr = -i(vddc)/3*1e6
 let dv = (v(va) - v(vt))*1000

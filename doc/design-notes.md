@@ -335,6 +335,14 @@ The same 16 samples then read 23.6 mV to 29.5 mV (sigma 1.73 mV), and the nomina
 start-up time on the extracted core went from 38.3 us to 37.0 us at ss_cold, from 32.0 us to
 28.5 us at tt and from 27.0 us to 26.3 us at ff_hot (`startup` bench, nominal runs).
 
+**The fine release sweep missed the flip in one draw.** The first 200-sample run at ss_cold gave no
+figure for sample 145: the coarse 10 mV sweep had jumped to the released state at vg = 0.305 V, but
+the 1 mV sweep, which follows the unreleased state, flipped only at 0.2945 V, just past the end of
+its 30 mV window. The fine sweep now runs from 20 mV above the coarse release to the working point,
+and sample 145 reads 26.6 mV. An earlier version also measured where va crossed the dummy's VBE,
+which the detector's offset can place outside the fine sweep, so that measure was removed after it
+voided two of the 200 samples at ss_cold and the crossing run at sf_2v0_hot.
+
 **The isolation sweep needed gmin stepping at every point.** At ff_hot the `isolation` deck took
 359 s. Its log shows source stepping on the first point and dynamic gmin stepping on each of the
 100 later ones. With only the start-up detector's devices (XMA, XMC, XML, XMLO) resized as above,
