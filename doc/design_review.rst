@@ -248,7 +248,8 @@ otherwise.
        16 samples could not show the tail.
      - blocks ``startup_release_margin``, risks start-up of cold parts
      - The bench takes the release where ``run`` crosses mid-supply, in a coarse sweep and a
-       1 mV sweep around the release (21 s a sample in place of 64 s). The dummy now runs at
+       1 mV sweep from the release to the working point, in place of 1.2 V of gate in 2 mV
+       steps. The dummy now runs at
        1/5 of Q1's working density (one pnp at 0.5 uA, was four at 62.5 nA each), which puts
        the release at the peak of va - vt at every corner, where a shift of the release point
        moves va - vt least. The detector pair went from 4/1 to 16/4 and its loads from 1/2 to
@@ -256,7 +257,8 @@ otherwise.
        the release fell from 10.1 mV to 6.6 mV, and that of va - vt from 4.75 mV to 1.73 mV.
      - Row ``startup_release_margin`` (16 samples at ss_cold, in CI). ``make release-runs``:
        200 samples at ss_cold and at ss with low passives, 2.0 V and -30 C
-       (``scripts/release_runs.toml``), results in ``doc/review-runs.md``. Rows ``startup``,
+       (``scripts/release_runs.toml``): worst sample 22.6 mV and 24.0 mV, mean minus 4.5 sigma
+       21.2 mV and 21.7 mV, details in ``doc/review-runs.md``. Rows ``startup``,
        ``startup_mismatch``, ``startup_dip`` and ``startup_slow_ramp`` for the start-up time.
    * - U2
      - Two separate searches, one on the model and one on the transistors, can end a code apart

@@ -25,19 +25,40 @@ The same runs give row `loop_pm_cold_2v0` (2.0 V, -30 C) 69.3, 67.8 and 66.7 deg
 ## Start-up release point
 
 `benches/release.sp` forces the mirror gate and sweeps the branch current from zero past the
-working point. It reads where va passes the dummy VBE (the start-up lets go there) and the core's
-own direction signal va - vt at that point. Command: `signoff sim signoff/keiro_vref.toml release
---corner CORNER --samples 0 --schematic`.
+working point, first in 10 mV steps of gate and then in 1 mV steps from just above the release to
+the working point. It takes the release where the start-up's `run` output crosses mid-supply, so
+the detector's own offset is included, and reads the core's direction signal va - vt there.
+Command: `signoff sim signoff/keiro_vref.toml release --corner tt,ss_cold,ff_hot --samples 0
+--schematic`, at commit 5d60b11 (the fine sweep then ended 10 mV past the coarse release, which
+reads the same at these three points).
 
 | corner | release current | working current | share | va - vt at release | peak va - vt |
 |---|---|---|---|---|---|
-| tt | 2.88 uA | 5.84 uA | 49 % | 20.3 mV | 33.6 mV |
-| ss_cold | 3.06 uA | 5.29 uA | 58 % | 13.7 mV | 27.3 mV |
-| ff_hot | 2.61 uA | 6.68 uA | 39 % | 28.0 mV | 41.8 mV |
+| tt | 3.34 uA | 5.84 uA | 57 % | 33.2 mV | 33.6 mV |
+| ss_cold | 3.42 uA | 5.28 uA | 65 % | 26.7 mV | 26.6 mV |
+| ff_hot | 3.34 uA | 6.68 uA | 50 % | 41.8 mV | 41.6 mV |
 
-The smallest margin, 13.7 mV at ss_cold, is against an op-amp input offset whose sigma is given by
-row `opamp_offset` (16 samples at tt in `signoff run signoff/keiro_vref.toml`); row
-`startup_release_margin` holds the margin over 16 samples at ss_cold in the same run.
+The release now falls at the peak of va - vt at every corner (the coarse sweep's peak reads a
+little under the fine sweep's value at release).
+
+## Start-up release over 200 samples
+
+`make release-runs JOBS=8` runs `signoff sim scripts/release_runs.toml release --corner
+ss_cold,ss_lowrc_2v0_cold --samples 200 -j 8` on the extracted core, where
+`scripts/release_runs.toml` adds the corner ss_lowrc_2v0_cold (ss transistors, low passives,
+2.0 V, -30 C) and rows for the worst sample, the mean and the sigma. It ran at commit 46673be
+in 31 min 39 s on 8 cores (246 CPU-minutes), with every sample giving its figure. The bound is
+4 mV, three sigma of op-amp offset plus mirror error.
+
+| point | samples | mean | sigma | worst sample | mean - 4.5 sigma |
+|---|---|---|---|---|---|
+| ss_cold | 200 | 26.86 mV | 1.27 mV | 22.60 mV (sample 28) | 21.16 mV |
+| ss, low passives, 2.0 V, -30 C | 200 | 26.79 mV | 1.12 mV | 24.00 mV | 21.74 mV |
+
+Both points hold: the worst sample is at least 4 mV and mean minus 4.5 sigma is at least 4 mV.
+An earlier run of the same target voided samples 133 and 145 at ss_cold, once through a measure of
+the ideal threshold that was then removed and once because the fine sweep ended before the flip
+(`doc/design-notes.md`).
 
 ## Comparator mismatch at ss_cold
 
