@@ -291,8 +291,10 @@ otherwise.
      - ``tempco`` sweeps out from 25 C in two legs (24 s a run). The isolation sweep's stepping
        came from the start-up detector's small devices: with only XMA, XMC, XML and XMLO
        resized (U1) the same sweep takes 10 s in place of 359 s, with no stepping.
-     - ``.ci/run`` on a clean clone with an empty HOME took 809 s on 8 cores (13.5 minutes, commit
-       5d60b11), with the model at three corners, the logic bench, the flow and four faults.
+     - ``.ci/run`` on a clean clone with an empty HOME took 1082 s on 8 cores (18 minutes, commit
+       b84ae39), with the model at three corners, the logic bench, the flow and four faults. An
+       earlier clean-clone run at commit 5d60b11, before the fine release sweep was lengthened,
+       took 809 s.
    * - U6
      - At ss, 2.0 V and -30 C the search bench's code sweep found no DC point with the test pin
        at 575 mV, and at ss_cold in one of 16 mismatch draws.

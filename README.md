@@ -31,7 +31,7 @@ the tap half a step below each trial code, so it ends on the code nearest the ta
 ## Results
 
 Every figure in this table comes from `signoff run signoff/keiro_vref.toml` as run by `.ci/run` on
-a clean clone on 2026-12-25 (commit 5d60b11), with the bandgap core as extracted from its drawn layout
+a clean clone on 2026-12-25 (commit b84ae39), with the bandgap core as extracted from its drawn layout
 (devices and wire capacitance) and the other four blocks as schematics (kit devices, junction
 areas, estimated wire loads). The search logic runs in ngspice through d_cosim. The model rows
 are the real-number model with parameters from block runs at the same corner, and the logic and

@@ -13,7 +13,7 @@ the schematic or the model. **Extracted core** means the bandgap core as extract
 layout (devices and wire capacitance, no wire resistance) with the bias block, op-amp, start-up
 and comparator as transistor-level schematics on the kit, with junction areas and estimated wire
 loads, and the search logic in ngspice through d_cosim. Unless a figure says otherwise, it comes
-from `signoff run signoff/keiro_vref.toml` as run by `.ci/run` on 2026-12-25 (commit 5d60b11). The
+from `signoff run signoff/keiro_vref.toml` as run by `.ci/run` on 2026-12-25 (commit b84ae39). The
 corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -30 C, resistors and capacitors high) and ff_hot
 (ff, 2.0 V, 100 C, resistors and capacitors low).
 
