@@ -138,7 +138,9 @@ tests and signs off every configuration in `signoff/`:
 
 `.ci/run` calls `make check`, which is the project's test command. Only a last line of
 `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPEN` would mean that everything that
-failed is on the pending list. Both configurations end `SIGNOFF PASS` today. The one item left in
+failed is on the pending list. Both configurations end `SIGNOFF PASS` today, and
+`signoff run signoff/keiro_vref.toml --release` on the same clean clone (commit b84ae39) ends
+`SIGNOFF PASS` too. The one item left in
 `signoff/pending` is the stretch row `opamp_offset`, which gates nothing.
 
 ## Ports
