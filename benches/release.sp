@@ -52,7 +52,7 @@ meas dc dv_peak_mv max dv
 * Sweep again in 1 mV steps from 20 mV of gate above the coarse release, outside the detector's
 * hysteresis, so that the first point cannot land in the released state. Run on to the working
 * point, because a coarse step can jump to the released state early, while the fine steps follow
-* the unreleased state to its real end (30 mV later in one draw at ss_cold).
+* the unreleased state to its real end (10.5 mV later in one draw at ss_cold).
 let fine_start = vg_coarse + 0.02
 let fine_stop = vg_work + 0.002
 dc VG $&fine_start $&fine_stop -1m

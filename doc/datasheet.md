@@ -5,7 +5,7 @@ SKY130. An op-amp equalises two pnp branches with a 1:8 area ratio, and the mirr
 PTAT and CTAT currents flows through a tapped output string, so that VREF is set by resistor
 ratios. The output is trimmed in 16 steps of about 5.9 mV by a binary search that runs on the chip
 against a target voltage forced by the tester, and a 3-bit code sets the temperature coefficient.
-It draws 29.7 uA in normal mode. After the trim VREF stays within 596.1 mV to 598.9 mV over
+It draws 29.7 uA in normal mode. After the trim the nominal part stays within 596.1 mV to 598.9 mV over
 -30 C to 100 C at the three sign-off corners.
 
 Every figure below names the run that made it and says whether it comes from the extracted core,
