@@ -49,11 +49,16 @@ release-runs: layout
 	$(SIGNOFF) sim scripts/release_runs.toml release --corner ss_cold,ss_lowrc_2v0_cold \
 	    --samples 200 -j $(JOBS) --out build/release-runs
 
-# Draw the bandgap core into build/layout/bgr_core.gds
-layout:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-	    layout/bgr_core.tcl
-	test -f build/layout/bgr_core.gds
+# Draw every analog block into build/layout/BLOCK.gds
+BLOCKS := bgr_core ibias opamp bgr_startup comparator
+MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BLOCKS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	rm -f $@
+	$(MAGIC) layout/$*.tcl
+	test -f $@
 
 # Redraw the core's plot for the documents
 PLOT_PYTHON ?= $(or $(PYTHON_EXE),python3)
