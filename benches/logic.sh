@@ -45,7 +45,7 @@ if ! iverilog -g2012 -o "$work/logic_tb.vvp" "$root/tests/logic_tb.sv" \
 fi
 echo "logic: model parameters from $params"
 
-# Run the two parts side by side
+# Run the three parts side by side
 # The model solves its core on every code change, which makes each part take
 # seconds, so they run as two processes.
 run_part() {
@@ -54,7 +54,7 @@ run_part() {
     return "${PIPESTATUS[0]}"
 }
 
-parts=(steps decisions)
+parts=(steps decisions normal)
 pids=()
 for part in "${parts[@]}"; do
     run_part "$part" &
@@ -70,7 +70,7 @@ for index in "${!parts[@]}"; do
 done
 ((status == 0)) || exit "$status"
 
-# Add up the failed checks of both parts
+# Add up the failed checks of every part
 failures=0
 for part in "${parts[@]}"; do
     line="$(grep -E "^logic_tb result: $part: [0-9]+ searches, [0-9]+ checks, [0-9]+ failed$" \

@@ -439,6 +439,76 @@ module logic_tb;
         $display("logic_tb: %s: normal mode done, %0d failures so far", part, failures);
     endtask
 
+    // Raise TEST_EN and wait 30 cycles with no START
+    // A START edge seen in normal mode must not launch a search once the
+    // comparator is enabled, because the comparator has not settled yet.
+    task automatic rise_without_start(string label);
+        int earlier;
+        logic [3:0] held;
+
+        @(posedge clk);
+        #(3100.0);
+        test_en = 1'b1;
+        earlier = strobe_count;
+        #10;
+        held = code;
+        check(!$isunknown(code), $sformatf("%s: CODE known after TEST_EN rises", label),
+              $sformatf("code %b", code));
+        for (int cycle = 0; cycle < 30; cycle++) begin
+            @(posedge clk);
+            #(1700.0);
+            check(done === 1'b0, $sformatf("%s: DONE low in cycle %0d", label, cycle),
+                  $sformatf("DONE %b", done));
+            check(code === held, $sformatf("%s: CODE steady at %0d in cycle %0d", label, held, cycle),
+                  $sformatf("code %b", code));
+        end
+        check(strobe_count == earlier, $sformatf("%s: no strobe", label),
+              $sformatf("%0d strobes", strobe_count - earlier));
+    endtask
+
+    // START in normal mode, then test mode with no START
+    task automatic normal_start_cases();
+        $display("logic_tb: %s: power-up with TEST_EN low and START high", part);
+        #1;
+        read_taps();
+        #(2.3 * CLOCK_PERIOD);
+        check_normal("power-up with START high");
+        rise_without_start("power-up with START high");
+        start = 1'b0;
+        $display("logic_tb: %s: power-up done, %0d failures so far", part, failures);
+
+        $display("logic_tb: %s: START pulses while TEST_EN is low", part);
+        test_en = 1'b0;
+        #(2.0 * CLOCK_PERIOD);
+        pulse_start(START_WIDTH);
+        #(1.5 * CLOCK_PERIOD);
+        pulse_start(LONG_START);
+        #(0.5 * CLOCK_PERIOD);
+        check_normal("after START pulses in normal mode");
+        rise_without_start("START pulses in normal mode");
+
+        $display("logic_tb: %s: START held high while TEST_EN is low", part);
+        test_en = 1'b0;
+        #(2.0 * CLOCK_PERIOD);
+        start = 1'b1;
+        #(4.0 * CLOCK_PERIOD);
+        check_normal("START held high in normal mode");
+        start = 1'b0;
+        rise_without_start("START held high, then low, in normal mode");
+
+        $display("logic_tb: %s: START held high across the TEST_EN rise", part);
+        test_en = 1'b0;
+        #(2.0 * CLOCK_PERIOD);
+        start = 1'b1;
+        #(2.0 * CLOCK_PERIOD);
+        rise_without_start("START held high across the TEST_EN rise");
+        start = 1'b0;
+
+        // A START edge in test mode must still launch a search
+        search(level[9] - 1.1e-3, 0.0, 300.0, START_WIDTH, "search after the normal-mode cases");
+        $display("logic_tb: %s: normal-mode START done, %0d failures so far", part, failures);
+    endtask
+
     // Run one part of the cases
     // The model solves its core on every change of code or half, so the cases
     // are split into two parts that can run side by side.
@@ -456,8 +526,13 @@ module logic_tb;
             decision_cases();
             normal_cases();
         end
-        if (part != "steps" && part != "decisions" && part != "all")
-            fail("part steps, decisions or all", part);
+        if (part == "normal") begin
+            test_en = 1'b0;
+            start   = 1'b1;
+            normal_start_cases();
+        end
+        if (part != "steps" && part != "decisions" && part != "normal" && part != "all")
+            fail("part steps, decisions, normal or all", part);
 
         $display("logic_tb result: %s: %0d searches, %0d checks, %0d failed", part, searches,
                  checks, failures);

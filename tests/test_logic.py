@@ -36,12 +36,12 @@ def run_bench(tmp_path, *args, bin_dir=None):
 # Add up both parts
 
 def test_sums_failures(tmp_path):
-    bin_dir = stub_vvp(tmp_path, 'if [[ $part == steps ]]; then n=3; else n=40; fi\n'
+    bin_dir = stub_vvp(tmp_path, 'case $part in steps) n=3;; decisions) n=40;; normal) n=500;; esac\n'
                                  'echo "logic_tb: $part: progress"\n'
                                  'echo "logic_tb result: $part: 9 searches, 50 checks, $n failed"\n')
     result = run_bench(tmp_path, "--params", str(PARAMS), bin_dir=bin_dir)
     assert result.returncode == 0
-    assert result.stdout.splitlines()[-1] == "failures = 43"
+    assert result.stdout.splitlines()[-1] == "failures = 543"
 
 
 def test_sums_failures_other_order(tmp_path):
