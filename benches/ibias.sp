@@ -55,7 +55,7 @@ if (ib_ua > 0.6) & (ib_ua < 1.4)
   print ibias_us
   print ib_ua
 else
-  echo "error: ib_op ends at $&ib_ua uA, outside 0.6 uA to 1.4 uA"
+  echo "ibias: no figure, ib_op ends at $&ib_ua uA, outside 0.6 uA to 1.4 uA"
 end
 .endc
 
