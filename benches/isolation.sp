@@ -6,7 +6,8 @@ VDD vdd 0 {vdd}
 .include benches/nodeset.inc
 .option itl1=500 itl2=500
 
-.dc VTS 0 {vdd} 0.02
+* Steps of 0.1 V, since VREF moves smoothly with the test pin when the mux is off
+.dc VTS 0 {vdd} 0.1
 
 .control
 run

@@ -20,9 +20,9 @@ CODES = 16
 TCTRIM = 4
 
 # Transient timing in seconds
-T_TEST_EN = 40e-6
-T_START = 71e-6
-T_STOP = 250e-6
+T_TEST_EN = 5e-6
+T_START = 36e-6
+T_STOP = 190e-6
 T_MAX_STEP = 100e-9
 DONE_HOLD = 20e-6
 
@@ -344,9 +344,10 @@ set wr_singlescale
 set wr_vecnames
 wrdata sweep.dat {' '.join(SWEEP_SAVED)}
 
-* release the pins and search from a dead supply
-alter vhold dc = 0
+* Release the pins and search from the settled normal-mode point, with the supply
+* held and its ramp removed. The start-up from a dead supply is the start-up rows' part.
 alter vforce dc = 0
+alter @vramp[pwl] = [ 0 0 1 0 ]
 save {' '.join(TRAN_SAVED)}
 tran {T_MAX_STEP * 1e9:g}n {us(T_STOP)} 0 {T_MAX_STEP * 1e9:g}n
 wrdata tran.dat {' '.join(TRAN_SAVED)}

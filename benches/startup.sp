@@ -1,9 +1,11 @@
 * Start-up of VREF and the bias current
 .param tccode=4 ocode=8 rdrv=1k
 .param tramp=10u dip=0 ileak=5n
-.param tdip={tramp+150u} tend={tramp+310u}
+* Stop 100 us after the last supply step, twice the settling limit
+.param tdip={tramp+150u}
 .param vlow={dip > 0.5 ? 1.0 : vdd}
 .param tlast={dip > 0.5 ? tdip+22u : tramp}
+.param tend={tlast+100u}
 .include spice/keiro_vref.spice
 
 * supply ramp from 0 V, then an optional dip to 1.0 V
@@ -17,7 +19,8 @@ RSUP sup vdd 1
 * zero state, and 5 nA (0.5 % of the 1 uA branch) bounds it. The sink fades below 50 mV.
 BLEAK xdut.xibias.vgn 0 i = {ileak}*(1 - exp(-v(xdut.xibias.vgn)/0.025))
 
-.tran 50n {tend} uic
+* Steps of up to 1 us, with the settling times read between points
+.tran 50n {tend} 0 1u uic
 .csparam tend={tend}
 .csparam tlast={tlast}
 
@@ -42,7 +45,7 @@ let vr = v(vref)
 let vr_end = vr[last]
 let out_vr = abs(vr - vr_end) - 0.01*vr_end
 let k = vecmax((out_vr gt 0) * index)
-let settle = time[k+1]
+let settle = time[k] + (time[k+1] - time[k])*out_vr[k]/(out_vr[k] - out_vr[k+1])
 let settle_us = settle*1e6
 let late_us = (settle - tlast)*1e6
 if late_us < 0
@@ -54,7 +57,7 @@ let vn = v(xdut.xibias.nres)
 let vn_end = vn[last]
 let out_vn = abs(vn - vn_end) - 0.05*vn_end
 let j = vecmax((out_vn gt 0) * index)
-let ibias_us = time[j+1]*1e6
+let ibias_us = (time[j] + (time[j+1] - time[j])*out_vn[j]/(out_vn[j] - out_vn[j+1]))*1e6
 
 * print only if VREF ends in the trim window at code 8 and the bias runs
 * The bias current is estimated as v(nres) over the resistor's typical 52 kOhm.

@@ -8,6 +8,13 @@ XCORE VDD VSS vg va vt vb VREF code0 code1 code2 code3 half TCTRIM0 TCTRIM1 TCTR
 XSTART VDD VSS vg va ib_su run bgr_startup
 XCMP VDD VSS TEST_EN VREF VTEST cclk ib_cmp cmp comparator
 
+* antenna diodes at the TC tree inputs and the TEST_EN gates
+XDTC0 VSS TCTRIM0 sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
+XDTC1 VSS TCTRIM1 sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
+XDTC2 VSS TCTRIM2 sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
+XDTEST_BIAS VSS TEST_EN sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
+XDTEST_CMP VSS TEST_EN sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
+
 * estimated wire loads
 CWVA va VSS 20f $ about 200 um of route, core to op-amp input
 CWVT vt VSS 20f $ about 200 um of route, TC tree to op-amp input

@@ -387,3 +387,52 @@ crossing as a whole, which also caught the path from `start_flag` to the output 
 against CLK. That path is asynchronous by design (START clears DONE at once, and the tester reads
 DONE only after a search), so it is a false path, and the 1 us bound applies only to CLK's register
 inputs.
+
+## Drawn blocks
+
+**Drops of the start-up's two rows collided.** The first start-up script brought every terminal
+of the NMOS and PMOS rows to one set of metal 3 tracks, so a metal 2 drop from one row could land
+on the column of a drop from the other. Moving the PMOS row cleared one pair of drops and created
+another. The rows now drop to two sets of tracks, NMOS below and PMOS above, and a net in both
+sets is joined by a link at the right end. The script stops if two drops of one set come within
+0.5 um.
+
+**A short gate's unused contact row was under the metal 1 minimum area.** The generator's far
+gate contact of the start-up's hysteresis switch (l = 0.35 um) is 0.31 x 0.23 um of metal 1,
+below 0.083 um2 (met1.6). The script pads it to 0.5 x 0.26 um.
+
+**Two tap rings' contacts came 0.1 um apart in the bias block.** The inverter pfet's ring was
+abutted to the pull-up's ring, and the two generators place their tap contacts independently
+(licon.2). The rings are now 0.48 um apart with their n-wells overlapping. The inverter's source
+then reached VDD only through the well, which LVS refuses, so a metal 2 riser joins it to the
+pull-up's VDD rail.
+
+**Via pads beside a device strip made metal 1 notches.** Pads and chain turns placed 0.03 um to
+0.1 um from a device's metal 1 strip in the bias block left notches (met1.2). They now overlap the
+strip.
+
+**A pair gate stub ended 0.075 um from a drain strip in the op-amp.** The stub was drawn from the
+centre of the gate contact, and a wire's end cap adds half its width. The stub now starts at the
+contact's outer edge.
+
+**Same-net risers 0.5 um apart crowded their vias in the comparator.** Two en_b risers gave via2.2
+and m3.2 errors. Risers of one net that close now share one via, joined in metal 3. In the clocked
+channel, risers from the nfet row met risers from the pfet row until the tracks were ordered so
+that nets rising from below sit under nets dropping from above.
+
+**A pfet finger's gate bar was placed at the nfet's offset.** The generator places the pfet's gate
+contact 0.32 um outside the diffusion and the nfet's 0.275 um, and the bar at the nfet value left a
+0.045 um notch (met1.2).
+
+**MIM top-plate landings were too near the bottom plates.** The metal 3 landing of a top plate
+needs 1.2 um from the bottom plate's metal 3 and 1.34 um from the plate (capm.2b, capm.11). The
+comparator's landings were moved out.
+
+**The resistor length came out as drawn.** The layout notes expected Magic to extract a
+res_high_po's l as its drawn body plus 0.16 um. The generator's l (28.7 um in the op-amp, 55.4 um
+in the bias block, 87.2 um in the comparator) extracted exactly, so the schematics keep their l.
+
+**A dead bias was reported as a broken run.** With the bias injector's gate on VSS (fault
+`ibias_inject_gate_on_vss`), the bias bench printed a line starting with `error:` when ib_op ended
+outside its window, and signoff counted that as a crash, not as a caught fault. The bench now
+prints that the run has no figure, so the row fails on a missing value.
