@@ -61,9 +61,9 @@ def test_trim_flag():
 
 
 def test_mirror_sigma():
-    sigma = tester.mirror_sigma(5.9, 0.600)
-    share = 5.9 * 0.88e-3 / 0.600
-    assert sigma ** 2 + share ** 2 == pytest.approx(0.0102 ** 2)
+    sigma = tester.mirror_sigma(5.0, 0.600)
+    share = 5.0 * tester.OPAMP_SIGMA_V / 0.600
+    assert sigma ** 2 + share ** 2 == pytest.approx(tester.UNTRIMMED_SIGMA ** 2)
     with pytest.raises(BenchError, match="exceeds"):
         tester.mirror_sigma(8.0, 0.600)
 

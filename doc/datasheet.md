@@ -90,10 +90,10 @@ At TCTRIM 4 and 27 C the 16 codes span the window below, in steps of about 5.87 
 
 | corner | code 0 | code 15 | window margin about 600 mV | source |
 |---|---|---|---|---|
-| tt | 557.4 mV | 645.4 mV | 42.6 mV | model, `model_map` bench |
-| ss_cold | 558.0 mV | 646.1 mV | 42.0 mV | model, `model_map` bench |
-| ff_hot | 556.8 mV | 644.7 mV | 43.2 mV | model, `model_map` bench |
-| tt | 557.3 mV | 645.3 mV | | extracted core, `search` bench's code sweep |
+| tt | 557.8 mV | 645.8 mV | 42.2 mV | model, `model_map` bench |
+| ss_cold | 558.3 mV | 646.5 mV | 41.7 mV | model, `model_map` bench |
+| ff_hot | 557.3 mV | 645.3 mV | 42.7 mV | model, `model_map` bench |
+| tt | 557.7 mV | 645.7 mV | | extracted blocks, `search` bench's code sweep |
 
 ![Trim map](plots/trim_map.png)
 
@@ -108,9 +108,9 @@ then holds each part's code over -30 C to 100 C and 1.6 V to 2.0 V.
 
 | corner | trimmed VREF, min to max | mean, sigma | yield in 588 mV to 612 mV |
 |---|---|---|---|
-| tt | 594.32 mV to 603.39 mV | 599.58 mV, 1.86 mV | 200 of 200 |
-| ss_cold | 594.35 mV to 603.60 mV | 599.27 mV, 1.75 mV | 200 of 200 |
-| ff_hot | 594.45 mV to 604.10 mV | 599.33 mV, 1.84 mV | 200 of 200 |
+| tt | 594.68 mV to 603.11 mV | 599.33 mV, 1.76 mV | 200 of 200 |
+| ss_cold | 594.61 mV to 603.62 mV | 599.37 mV, 1.79 mV | 200 of 200 |
+| ff_hot | 594.57 mV to 603.15 mV | 599.28 mV, 1.80 mV | 200 of 200 |
 
 These are model figures. On the transistors, 16 fixed-seed mismatch samples at tt searched at 27 C
 and held from -30 C to 100 C read 595.4 mV to 602.0 mV

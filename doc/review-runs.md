@@ -130,37 +130,41 @@ corner was added as a row.
 ## Model trim map and tester procedure
 
 These figures come from the real-number model (`model/keiro_vref_model.sv`), with parameters from
-block runs at each corner: the core's devices are kit devices at the schematic's sizes, the
-op-amp and the bias block their schematics. `make trim-map` and `make tester` first run
+block runs at each corner: the core's devices are kit devices at the schematic's sizes, and the
+op-amp and the bias block are extracted from their drawn layouts. `make trim-map` and `make tester` first run
 `signoff sim signoff/keiro_vref.toml model_map --corner C --samples 0` at tt, ss_cold and ff_hot
-(`make model-runs`). Both ended with no failure, in 27 s and 102 s.
+(`make model-runs`). Both were run again at commit 5d1f021, with every block extracted, and ended
+with no failure.
 
 `make trim-map` writes `doc/trim_map.md` (VREF at 27 C for the 16 output codes by the 8 TC codes)
 and `doc/plots/trim_map.png`. Box drift at OTRIM 8 over -30 C to 100 C, in ppm/C:
 
 | TC code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 150.9 | 108.6 | 67.1 | 33.1 | 25.5 | 54.3 | 90.7 | 128.2 |
-| ss_cold | 151.6 | 109.3 | 67.9 | 33.7 | 24.9 | 53.4 | 89.6 | 127.1 |
-| ff_hot | 150.6 | 108.2 | 66.6 | 32.7 | 25.8 | 54.8 | 91.3 | 128.9 |
+| tt | 151.3 | 109.0 | 67.5 | 33.4 | 25.2 | 53.8 | 90.1 | 127.6 |
+| ss_cold | 151.5 | 109.2 | 67.8 | 33.6 | 24.9 | 53.4 | 89.6 | 127.0 |
+| ff_hot | 152.0 | 109.7 | 68.1 | 33.8 | 24.9 | 53.4 | 89.7 | 127.3 |
 
 The least drift is at TC code 4 at every corner, as on the transistors (`tempco` bench at TC code 4:
-23.6, 24.2 and 22.2 ppm/C, extracted core). At TC code 4 the window runs from 557.4 mV (code 0) to
-645.4 mV (code 15) at tt, 558.0 mV to 646.1 mV at ss_cold and 556.8 mV to 644.7 mV at ff_hot.
+20.7 to 24.0 ppm/C over the three corners, every block extracted). At TC code 4 the window runs from
+557.8 mV (code 0) to 645.8 mV (code 15) at tt, 558.3 mV to 646.5 mV at ss_cold and 557.3 mV to
+645.3 mV at ff_hot.
 
 `make tester` runs the datasheet's trim procedure with `rtl/trim_ctrl.sv` around the model on
 200 model parts a corner from `model/population.txt`, which `scripts/tester.py --draw` writes with
-fixed seeds. The draws are an op-amp input offset of sigma 0.88 mV and a comparator offset of sigma
-0.393 mV (rows `opamp_offset` and `comparator_offset` of the CI run before this change, extracted
-core), and a mirror term of sigma 0.591 %: the 1.02 % untrimmed sigma of row `untrimmed_sigma`
-less the op-amp's share, with the model's gain of 5.71 from op-amp input to VREF. Each part is
-trimmed at 27 C and the corner's supply, then held over -30 C to 100 C and 1.6 V, 1.8 V and 2.0 V.
+fixed seeds. The draws are an op-amp input offset of sigma 1.049 mV (64 samples of the `opamp`
+bench at tt, below), a comparator offset of sigma 0.334 mV (row `comparator_offset`, three sigma
+1.003 mV over 16 samples), and a mirror term of sigma 0.271 %: the 1.03 % untrimmed sigma of row
+`untrimmed_sigma` less the op-amp's share, with the model's gain of 5.71 from op-amp input to VREF.
+The two rows come from `signoff run signoff/keiro_vref.toml` at commit 5d1f021, with every block
+extracted. Each part is trimmed at 27 C and the corner's supply, then held over -30 C to 100 C and
+1.6 V, 1.8 V and 2.0 V. `make tester` was run at commit 5d1f021 with the new population.
 
 | corner | trimmed VREF min, max | mean, sigma | codes | yield, 588 mV to 612 mV |
 |---|---|---|---|---|
-| tt | 594.32 mV, 603.39 mV | 599.58 mV, 1.86 mV | 5 to 10 | 200 of 200 |
-| ss_cold | 594.35 mV, 603.60 mV | 599.27 mV, 1.75 mV | 4 to 10 | 200 of 200 |
-| ff_hot | 594.45 mV, 604.10 mV | 599.33 mV, 1.84 mV | 4 to 10 | 200 of 200 |
+| tt | 594.68 mV, 603.11 mV | 599.33 mV, 1.76 mV | 5 to 10 | 200 of 200 |
+| ss_cold | 594.61 mV, 603.62 mV | 599.37 mV, 1.79 mV | 4 to 10 | 200 of 200 |
+| ff_hot | 594.57 mV, 603.15 mV | 599.28 mV, 1.80 mV | 5 to 11 | 200 of 200 |
 
-At every corner VTEST = 540 mV ended on code 0 (556.8 mV to 558.0 mV) and VTEST = 670 mV on code 15
-(644.7 mV to 646.1 mV), and both were flagged as failed trims.
+At every corner VTEST = 540 mV ended on code 0 (557.3 mV to 558.3 mV) and VTEST = 670 mV on code 15
+(645.3 mV to 646.5 mV), and both were flagged as failed trims.
