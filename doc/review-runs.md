@@ -79,6 +79,19 @@ its output at the copy's vg (T4 of the design review).
 | ss | 0.803 V | 0.254 V | 81.5 dB | 188 kHz | 0.097 mV/V | 0.30 mV |
 | ff | 0.801 V | 0.244 V | 82.0 dB | 299 kHz | 0.072 mV/V | 0.28 mV |
 
+## Op-amp offset over 64 samples
+
+The op-amp's input offset over 64 fixed-seed mismatch samples at tt, on the drawn op-amp with
+every other block extracted too (commit 5d1f021):
+
+    signoff sim signoff/opamp.toml opamp --corner tt --samples 64 -j 2 --out build/review/opamp-offset64
+
+The offset sigma is 1.049 mV, with a mean of 0.487 mV and samples from -1.230 mV to 4.014 mV. The
+pair (XM1 and XM2, ABBA with a dummy at each end) and the loads (XM3 and XM4, the same) are drawn
+common-centroid. The stretch row `opamp_offset` reads 1.316 mV over its own 16 samples in CI, whose
+first sample is the 4.014 mV draw, against 0.8 mV, and stays in `signoff/pending`. The datasheet
+quotes the 64-sample figure, and `model/population.txt` draws its op-amp offsets with it.
+
 ## Crossing corners
 
 `make crossings JOBS=4` runs `scripts/crossings.sh` on `scripts/crossings.toml`, which includes
