@@ -20,17 +20,17 @@ CONFIG  := signoff/keiro_vref.toml
 PYTHON  ?= python3
 
 .PHONY: all cosim cosim-search logic-random logic-sweep test check search-tt \
-        review-runs release-runs crossings layout layout-plot logic flow \
+        review-runs release-runs crossings layout macro macro-plot wire-loads layout-plot logic flow \
         model-params model-runs trim-map tester clean
 
-all: cosim layout
+all: cosim layout macro
 
 # Unit tests of the project's own scripts
 test:
 	$(PYTHON) -m pytest -v tests
 
 # Everything that CI runs, after the tools are installed
-check: all test
+check: all test wire-loads
 	./scripts/signoff_all.sh
 
 # Whole-circuit search at the typical corner, nominal run only
@@ -59,6 +59,31 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	rm -f $@
 	$(MAGIC) layout/$*.tcl
 	test -f $@
+
+# Macro top from the drawn blocks and the routed logic, with its LEF and LVS netlist
+FLOW_RESULTS := build/flow/results/sky130hd/trim_ctrl/base
+MACRO_NETLIST := build/spice/keiro_vref_macro.spice
+
+macro: build/layout/keiro_vref.gds
+
+build/layout/keiro_vref.gds: $(BLOCKS:%=build/layout/%.gds) $(FLOW_RESULTS)/6_final.gds $(MACRO_NETLIST)
+
+$(FLOW_RESULTS)/6_final.gds $(FLOW_RESULTS)/6_final.cdl &: $(RTL) flow/config.mk flow/constraint.sdc flow/run.sh
+	bash flow/run.sh
+
+$(MACRO_NETLIST): scripts/macro_netlist.py spice/keiro_vref.spice $(BLOCKS:%=spice/%.spice) $(FLOW_RESULTS)/6_final.cdl
+	$(PYTHON) scripts/macro_netlist.py --logic $(FLOW_RESULTS)/6_final.cdl --out $@
+
+# Top-level wire loads of the extracted macro against the analog top's estimates
+wire-loads: macro
+	for cell in $(BLOCKS); do $(SIGNOFF) extract signoff/$$cell.toml $$cell || exit 1; done
+	$(SIGNOFF) extract signoff/keiro_vref_macro.toml keiro_vref_macro
+	$(PYTHON) scripts/wire_loads.py
+
+# Redraw the macro's plot for the documents
+macro-plot: macro
+	$(PLOT_PYTHON) scripts/plot_layout.py build/layout/keiro_vref.gds doc/plots/keiro_vref_layout.png \
+	    --pdk-root $(PDK_ROOT) --width 1000
 
 # Redraw the core's plot for the documents
 PLOT_PYTHON ?= $(or $(PYTHON_EXE),python3)

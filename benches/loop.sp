@@ -30,20 +30,21 @@ RC3 c3_s c3 {rdrv}
 RH h_s h {rdrv}
 RCK ck_s cclk {rdrv}
 
-* macro blocks as in keiro_vref, with vg opened between op-amp and mirror
+* macro blocks as in keiro_vref, with vg opened between op-amp and mirror, and the
+* wire loads of spice/keiro_vref.spice
 XIBIAS vdd 0 te ib_op ib_su ib_cmp ibias
 XOPAMP vdd 0 vt va vga ib_op run opamp
 XCORE vdd 0 vg va vt vb vref c0 c1 c2 c3 h tc0 tc1 tc2 bgr_core
 XSTART vdd 0 vg va ib_su run bgr_startup
 XCMP vdd 0 te vref vtest cclk ib_cmp cmp comparator
-CWVG vg 0 60f
-CWVA va 0 20f
-CWVT vt 0 20f
+CWVG vg 0 90f
+CWVA va 0 100f
+CWVT vt 0 100f
 CWVREF vref 0 40f
-CWIBOP ib_op 0 15f
-CWIBSU ib_su 0 15f
+CWIBOP ib_op 0 55f
+CWIBSU ib_su 0 55f
 CWIBCMP ib_cmp 0 30f
-CWRUN run 0 10f
+CWRUN run 0 15f
 
 * Operating-point guesses, replaced by the end state of a start-up run before the DC
 * solution. A fixed guess of va = 0.7 V lies on the start-up detector's threshold at

@@ -312,3 +312,124 @@ drawn core, and it ran the row's 16 mismatch samples too. It now builds both and
 search alone. The ``core_step`` deck of ``signoff/bgr_core.toml`` loaded VREF with 1 pF and a CMOS
 gate only. During a search VREF also drives the comparator's test mux and its 600 um2 preamp
 input, so the deck now carries the comparator in test mode.
+
+Review of the specification built
+---------------------------------
+
+The built specification was reviewed again, with the plan for the whole macro, by reading the
+netlists, decks, logic, flow, model and CI logs, and by runs of the project's own benches on the
+extracted core beyond the three sign-off corners. The findings are V1 to V8. Once the blocks were
+drawn, every row of ``signoff/keiro_vref.toml`` simulates all five blocks as extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 10 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - V1
+     - ``.ci/run`` on a clean clone (commit db09360) took 1,749 s on 8 cores and 199 CPU-minutes.
+       On a 2-core machine that is about 100 minutes of CI's 120, before four more extracted
+       blocks, five more configurations and a transient of the whole macro at transistor level.
+       Read from the run folders, ``startup`` took 41 runs of about 76 s, ``trim_temp`` 19 of
+       88 s, ``search`` 21 of 68 s, ``release`` 16 of 81 s and ``isolation`` 3 of about 200 s.
+     - blocks the drawn macro
+     - The start-up deck's 50 ns output step was also its largest time step (ngspice takes the
+       smaller of TSTEP and a fiftieth of the run), so 32 mismatch runs took 6,400 steps or more
+       each. It now allows 1 us steps, reads both settling times between points, and stops 100 us
+       after the supply's last step in place of 310 us after the ramp: a start-up run at ss_cold
+       fell from 34 s to 8 s of CPU with the same figures within 1 us. The search and the
+       trimmed-curve procedure start their transient from the settled normal-mode point, with
+       TEST_EN at 5 us, START at 36 us and the end at 190 us, in place of a dead supply, 40 us,
+       71 us and 250 us. The isolation sweep steps the test pin by 0.1 V in place of 20 mV. Block
+       configurations run their rows at one corner. No row lost a sample or a corner.
+     - ``.ci/run`` on a clean clone with an empty HOME: CI_LINE
+   * - V2
+     - Once a block is drawn every row simulates its extraction, so a slip planted in
+       ``spice/opamp.spice`` alone (fault ``opamp_input_width``) no longer reaches
+       ``model_map``. The run passes, or the extraction's match refuses it and the crash counts
+       as no catch. ``startup_run_on_vss`` and ``ibias_inject_gate_on_vss`` go the same way.
+     - a fault that stops catching
+     - Each patch makes the slip in the block's layout script and its schematic together, so that
+       LVS still matches and the slip is what gets simulated, and each fault's ``build`` redraws
+       the block. The bias bench printed a dead bias as an error line, which signoff reads as a
+       crash, and now prints that the run has no figure.
+     - Faults ``startup_run_on_vss`` (fails ``startup``), ``ibias_inject_gate_on_vss`` (fails
+       ``ibias_startup``, and ``ibias_startup_block`` of ``signoff/ibias.toml``),
+       ``opamp_input_width`` (fails ``model_window``: the window margin at tt goes from 42.2 mV to
+       -17.0 mV), in CI. New layout fault ``opamp_dummy_in_pair`` (a pair dummy's gate on inn),
+       caught by LVS in ``signoff/opamp.toml``.
+   * - V3
+     - With TEST_EN low, VREF is about 1 pF behind some tens of kOhm, so at ff_hot a 2.0 V edge on
+       VTEST moves it by Cc x 2.0 V / 1 pF. 0.05 fF of coupling, about 1.5 um of metal 2 beside
+       VREF, already gives the 100 uV of ``test_isolation_edges``. Both wires end at the
+       comparator's mux, and the isolation rows ran on the schematic top with grounded wire
+       estimates.
+     - a rule of the specification left unchecked
+     - VTEST is a guarded net. In the comparator it runs to its pin between two VSS shield spines,
+       never shares a track or an x-span with VREF, and a VSS track and spine separate the two mux
+       halves. In the top it never runs beside VREF, and VSS shields run where the guarded nets
+       pass the code lines, cclk or the logic.
+     - Row ``isolation_edges_macro`` of ``signoff/keiro_vref_macro.toml``, on the whole
+       extracted macro at ff_hot: 2.4 uV against 100 uV. Row ``test_isolation_edges`` on the
+       analog top with its wire estimates: at most 2.3 uV at ff_hot.
+   * - V4
+     - TCTRIM0 runs from its pin to the gates of its bit buffer with no diffusion on the net
+       inside the macro. The kit's sidewall rule allows about 47 um of metal 3 there, and a
+       100 um run is near 850:1. CLK, START, TEST_EN and OTRIM into the logic and the
+       comparator's gating are alike. signoff runs no antenna rules on drawn layouts.
+     - yield loss in fabrication
+     - A kit antenna diode (sky130_fd_pr__diode_pw2nd_05v5) sits on each input net near the gates
+       it feeds, joined at metal 3 or below, in the drawing and in the schematics: TCTRIM0 to 2 at
+       the core's TC pins and TEST_EN at the bias block and the comparator in
+       ``spice/keiro_vref.spice``, CLK, START, TEST_EN and OTRIM0 to 3 at the logic's inputs in
+       the macro's LVS reference. The macro's layout rule runs Magic's ``antennacheck`` on the
+       extracted top and fails on any violation. The first drawing had 51 violations on TCTRIM,
+       whose diodes joined the core's 160 um metal 3 stripes only through metal 4.
+     - ``make build/layout/keiro_vref.gds`` (0 violations); pending row ``macro-antenna``
+       (``tool:``) records that signoff does not check antennas.
+   * - V5
+     - ``spice/keiro_vref.spice`` holds ideal wire-load capacitors, which LVS refuses, so the
+       macro's LVS reference must be another file. With TCTRIM0 and TCTRIM2 swapped in the drawing
+       and in that file only, LVS still matches and every row still simulates the right order,
+       while the part runs at TC code 1 (108.6 ppm/C in the model's trim map at tt).
+     - a wiring error that no check sees
+     - ``scripts/macro_netlist.py`` generates the LVS reference from ``spice/keiro_vref.spice``
+       (dropping the wire-load capacitors) and the flow's routed netlist of the logic, so a change
+       to the simulated top reaches the LVS reference on the next build.
+     - The Makefile rebuilds ``build/spice/keiro_vref_macro.spice`` from
+       ``spice/keiro_vref.spice``; LVS of ``signoff/keiro_vref_macro.toml`` in CI.
+   * - V6
+     - START's edge flop is cleared while TEST_EN is low. A logic in which it is not (the flag set
+       by a START edge in normal mode, or left set at power-up) launches a search by itself when
+       TEST_EN rises, before the comparator has settled and with no START, and the logic bench
+       read 0 failures on it.
+     - a search started by the wrong event
+     - The logic bench has a part ``normal``: power-up with START high, START pulses of 1 us and
+       50 us and START held high with TEST_EN low, then TEST_EN rising with no START for 30
+       cycles (no strobe, DONE low, CODE steady and known), START held high across the TEST_EN
+       rise, and a normal search after it.
+     - Row ``logic_bench`` (0 failures, 310 checks in part ``normal``). With ``start_clear``
+       made ``start_sync[1]`` alone in a copy of the RTL, the part fails from its first case.
+   * - V7
+     - Stretch row ``opamp_offset`` read 1.06 mV against 0.8 mV over 16 samples, and its draws
+       move whenever a device is added elsewhere in the bench's netlist.
+     - minor
+     - The pair and the loads are drawn common-centroid (ABBA with dummies at both ends). A
+       64-sample run outside CI gives the figure that the datasheet quotes, and the stretch row
+       stays.
+     - ``signoff sim signoff/opamp.toml opamp --corner tt --samples 64``: sigma 1.049 mV
+       (``doc/review-runs.md``); the row reads 1.316 mV over its 16 samples and stays in
+       ``signoff/pending``.
+   * - V8
+     - ``model/population.txt`` held sigmas from the CI run before the start-up change (op-amp
+       0.88 mV).
+     - minor
+     - Drawn again by ``scripts/tester.py --draw`` from the runs with every block extracted
+       (op-amp 1.049 mV over 64 samples, comparator three sigma 1.003 mV, untrimmed 1.03 %), each
+       named in the file's first lines.
+     - ``make tester``: 200 of 200 parts in 588 mV to 612 mV at every corner
+       (``doc/review-runs.md``).

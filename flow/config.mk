@@ -35,3 +35,6 @@ export SETUP_SLACK_MARGIN = 0.1
 export DIE_AREA  = 0 0 60 60
 export CORE_AREA = 5 5 55 55
 export PLACE_DENSITY = 0.5
+
+# Magic flags licon.8a inside this delay buffer's own layout, so the flow never places it
+export DONT_USE_CELLS += sky130_fd_sc_hd__clkdlybuf4s15_*

@@ -52,6 +52,14 @@ for stage in synth floorplan place cts route finish; do
     fi
 done
 
+# Write the routed netlist in the kit's CDL masters for the macro's LVS
+echo "flow: cdl ($((SECONDS - start_time)) s)"
+if ! "${orfs[@]}" "$results/6_final.cdl" >> "$work/flow.log" 2>&1; then
+    tail -n 30 "$work/flow.log" >&2
+    echo "flow: cdl failed, log in $work/flow.log" >&2
+    exit 1
+fi
+
 # Time each corner in its own session
 for corner in slow fast; do
     lib="$(setting "${corner^^}_LIB_FILES")"

@@ -15,13 +15,15 @@ XDTC2 VSS TCTRIM2 sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
 XDTEST_BIAS VSS TEST_EN sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
 XDTEST_CMP VSS TEST_EN sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
 
-* estimated wire loads
-CWVA va VSS 20f $ about 200 um of route, core to op-amp input
-CWVT vt VSS 20f $ about 200 um of route, TC tree to op-amp input
-CWVREF VREF VSS 40f $ core to comparator mux and pin
-CWIBOP ib_op VSS 15f $ about 150 um of route, bias block to op-amp
-CWIBSU ib_su VSS 15f $ about 150 um of route, bias block to start-up
-CWIBCMP ib_cmp VSS 30f $ about 300 um of route, bias block to comparator
-CWRUN run VSS 10f $ about 100 um of route, start-up to op-amp hold
+* Wire loads, raised above the top-level wiring extracted from the drawn macro
+* (scripts/wire_loads.py), each to ground
+CWVA va VSS 100f $ 79 fF extracted, core to op-amp input and start-up
+CWVT vt VSS 100f $ 83 fF extracted, TC tree to op-amp input, about 700 um
+CWVG vg VSS 90f $ 70 fF extracted, op-amp output to the mirror gates and start-up
+CWVREF VREF VSS 40f $ 24 fF extracted, core to comparator mux and pin
+CWIBOP ib_op VSS 55f $ 44 fF extracted, bias block to op-amp
+CWIBSU ib_su VSS 55f $ 42 fF extracted, bias block to start-up
+CWIBCMP ib_cmp VSS 30f $ 11 fF extracted, bias block to comparator
+CWRUN run VSS 15f $ 9 fF extracted, start-up to op-amp hold
 
 .ends keiro_vref

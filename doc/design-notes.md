@@ -436,3 +436,42 @@ in the bias block, 87.2 um in the comparator) extracted exactly, so the schemati
 `ibias_inject_gate_on_vss`), the bias bench printed a line starting with `error:` when ib_op ended
 outside its window, and signoff counted that as a crash, not as a caught fault. The bench now
 prints that the run has no figure, so the row fails on a missing value.
+
+## Macro top
+
+**The kit's clkdlybuf4s15_1 failed Magic's full rules.** The flow placed it as the logic's input
+and output buffers, and Magic reported 26 licon.8a errors inside it (poly overlap of a poly
+contact under 0.08 um); KLayout reported none. The flow now keeps the cell out
+(`DONT_USE_CELLS` in `flow/config.mk`) and places clkdlybuf4s25_1, which is clean in both.
+
+**The TCTRIM diodes did not protect the core's input stripes.** The first top placed each TCTRIM
+diode on a channel track in metal 3 that reached the core's 160 um metal 3 input stripe only
+through a metal 4 jog. While metal 3 is etched the stripe and the TC tree's gates see no diode, and
+Magic's antenna check found 51 violations. Each diode now sits beside the core's edge on a metal 3
+stub into the TC pin, joined at metal 1 to 3.
+
+**A failed layout rule left a GDS that make took as up to date.** The macro script wrote the GDS
+and LEF before the antenna check. It now moves both aside on a violation.
+
+**The logic's inputs were lost in the flat LVS.** The routed block's wires stop short of its pin
+shapes (clk's metal 2 starts 0.34 um inside a 0.485 um pin), so top stubs that only touched a pin's
+edge were not joined in the flat extraction. The stubs now cover the whole pin at its own width.
+
+**The logic's outline is not its die.** Magic's box around the routed block is 60 um by 54.64 um,
+not the 60 um square of the flow's die, and fixed offsets put the TEST_EN and ib_cmp wires over
+the bias block. Every position in the top is now taken from the placed blocks.
+
+**A VDD pin label crossed the VSS ring.** The pin step stretched VDD's label to the macro's edge
+across the VSS ring, which shorted the two. VDD now leaves at the bottom through the ring in
+metal 2.
+
+**The extracted logic misbehaved in the whole-macro transient.** Flops took their input on the
+wrong edge, synchroniser stages skipped and a held latch flipped with no clock edge. ngspice took
+steps of 0.3 ns to 2 ns while a slow (50 ns) pin edge crossed the clock buffer's threshold, and the
+kit's dfrtp_1 latches landed in the wrong state. Three dfrtp_1 behind a clkbuf_8 showed it alone,
+with the combined and the binned models, KLU and Sparse, trapezoidal and Gear integration. Changes
+of chgtol, trtol, xmu, rshunt and gmin each fixed one case and broke another. Each edge of CLK,
+START and TEST_EN in the macro's search bench is now a PWL with a point every 0.4 ns through the
+2 ns edge and for 2.4 ns after it, so that the breakpoints hold the step short where the flops
+switch. The bench also fails if the four strobes do not try the codes that the binary search
+requires.
