@@ -85,11 +85,12 @@ macro-plot: macro
 	$(PLOT_PYTHON) scripts/plot_layout.py build/layout/keiro_vref.gds doc/plots/keiro_vref_layout.png \
 	    --pdk-root $(PDK_ROOT) --width 1000
 
-# Redraw the core's plot for the documents
+# Redraw each block's plot for the documents
 PLOT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 layout-plot: layout
-	$(PLOT_PYTHON) scripts/plot_layout.py build/layout/bgr_core.gds doc/plots/bgr_core_layout.png \
-	    --pdk-root $(PDK_ROOT) --width 1000
+	for cell in $(BLOCKS); do \
+	    $(PLOT_PYTHON) scripts/plot_layout.py build/layout/$$cell.gds doc/plots/$${cell}_layout.png \
+	        --pdk-root $(PDK_ROOT) --width 1000 || exit 1; done
 
 # Crossing corners, run once outside CI (results in doc/review-runs.md)
 crossings: cosim

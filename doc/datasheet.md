@@ -224,10 +224,66 @@ with a 5 % derate, each corner timed in its own OpenSTA session, is 998.9 ns for
 
 ## Layout
 
-The bandgap core (`bgr_core`: pnp array, resistor strings with both trees, mirror and the 36 pF
-string-top filter) is drawn by `layout/bgr_core.tcl` and measures 379.8 um by 203.7 um
-(77,371 um2, `signoff run signoff/bgr_core.toml`). It passes DRC in Magic and KLayout and matches
-its schematic in LVS. The other analog blocks are simulated from their schematics and the logic
-from its RTL.
+The whole macro is drawn. `layout/keiro_vref.tcl` places the five analog blocks, each drawn by its
+own Magic script from the kit's device generators, and the logic as routed by the OpenROAD flow on
+sky130hd. VDD and VSS run as a ring with straps to every block, and the wires between blocks are
+straight runs in the gaps, metal 3 vertical and metal 4 horizontal. The macro measures 473.9 um by
+379.2 um (179,714 um2, above the plan's 0.16 mm2, `signoff/pending`). It passes DRC in Magic and
+KLayout and matches `build/spice/keiro_vref_macro.spice` in LVS, which `scripts/macro_netlist.py`
+writes from `spice/keiro_vref.spice` and the flow's own netlist of the routed logic
+(`signoff run signoff/keiro_vref_macro.toml`).
 
-![Drawn core](plots/bgr_core_layout.png)
+![Drawn macro](plots/keiro_vref_layout.png)
+
+The bandgap core sits on top. The band under it holds, from left to right, the logic with the bias
+block above it, the code lines, the comparator, a channel with VREF, then the op-amp with the
+start-up above it. VA, VT, VG, VREF and VTEST are kept away from cclk, the comparator's clocked
+part and the logic, with VSS shields where they pass the code lines, and VTEST never runs beside
+VREF.
+
+| block | script | size | area | configuration |
+|---|---|---|---|---|
+| bandgap core | `layout/bgr_core.tcl` | 379.8 um x 203.7 um | 77,371 um2 | `signoff/bgr_core.toml` |
+| op-amp | `layout/opamp.tcl` | 136.3 um x 88.7 um | 12,099 um2 | `signoff/opamp.toml` |
+| comparator | `layout/comparator.tcl` | 168.1 um x 112.2 um | 18,860 um2 | `signoff/comparator.toml` |
+| bias reference | `layout/ibias.tcl` | 108.8 um x 72.7 um | 7,909 um2 | `signoff/ibias.toml` |
+| start-up | `layout/bgr_startup.tcl` | 112.0 um x 35.6 um | 3,987 um2 | `signoff/bgr_startup.toml` |
+| search logic | the flow, `flow/config.mk` | 60 um x 54.6 um | 3,278 um2 | `signoff/keiro_vref.toml` (flow rows) |
+
+Each block passes DRC in Magic and KLayout and LVS in its own configuration, which also runs one
+row on the block alone. Every row of `signoff/keiro_vref.toml` simulates all five blocks as
+extracted (devices and wire capacitance, no wire resistance).
+
+Each block as drawn (`make layout-plot`; the macro's plot is `make macro-plot`):
+
+![Bandgap core](plots/bgr_core_layout.png)
+![Op-amp](plots/opamp_layout.png)
+![Comparator](plots/comparator_layout.png)
+![Bias reference](plots/ibias_layout.png)
+![Start-up](plots/bgr_startup_layout.png)
+
+Every port is a labelled pin at the macro's edge. Positions are the pin's centre in um, from the
+macro's lower left corner.
+
+| pin | metal | side | position |
+|---|---|---|---|
+| VDD | metal 2 | bottom | x = 111.0 |
+| VSS | metal 2 | left | y = 189.4 |
+| CLK | metal 2 | bottom | x = 25.9 |
+| OTRIM1 | metal 2 | bottom | x = 48.0 |
+| OTRIM0, OTRIM2, OTRIM3 | metal 3 | bottom | x = 85.0, 87.5, 90.0 |
+| CODE0 to CODE3 | metal 3 | bottom | x = 128.3, 130.3, 132.3, 134.3 |
+| VTEST | metal 3 | bottom | x = 265.4 |
+| VREF | metal 3 | bottom | x = 310.9 |
+| TEST_EN | metal 3 | left | y = 72.6 |
+| START | metal 3 | left | y = 55.1 |
+| DONE | metal 3 | left | y = 51.1 |
+| TCTRIM0 to TCTRIM2 | metal 3 | top | x = 69.9, 71.9, 73.9 |
+
+The LEF abstract, `build/layout/keiro_vref.lef`, is written by Magic with the GDS (`make macro`).
+It holds the macro's size as CLASS BLOCK, each pin on its own metal with its antenna gate and
+diffusion areas, and one obstruction per layer that covers the macro from the n-well to metal 5,
+so no routing may cross it. A kit antenna diode sits on each input net near the gates it feeds
+(TCTRIM0 to TCTRIM2 at the core, TEST_EN at the bias block and the comparator, and CLK, START,
+TEST_EN and OTRIM0 to OTRIM3 at the logic), and Magic's antenna check on the extracted macro passes
+with no violation in the layout rule.
