@@ -346,7 +346,10 @@ drawn, every row of ``signoff/keiro_vref.toml`` simulates all five blocks as ext
        TEST_EN at 5 us, START at 36 us and the end at 190 us, in place of a dead supply, 40 us,
        71 us and 250 us. The isolation sweep steps the test pin by 0.1 V in place of 20 mV. Block
        configurations run their rows at one corner. No row lost a sample or a corner.
-     - ``.ci/run`` on a clean clone with an empty HOME: CI_LINE
+     - ``.ci/run`` on a clean clone with an empty HOME (commit b477b82, 8 cores), with every
+       block drawn, seven configurations and both rows on the extracted macro: 1,455 s of wall
+       time and 117.5 CPU-minutes (user 115.3 min, system 2.1 min, from ``time bash .ci/run``),
+       every configuration ending ``SIGNOFF PASS``.
    * - V2
      - Once a block is drawn every row simulates its extraction, so a slip planted in
        ``spice/opamp.spice`` alone (fault ``opamp_input_width``) no longer reaches

@@ -7,6 +7,10 @@ from pathlib import Path
 
 import matplotlib
 
+# The search bench's own pin times name the plot's events
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import search  # noqa: E402
+
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
@@ -166,7 +170,8 @@ def plot_search(runs, out):
     top.set_ylim(540, 660)
     top.set_ylabel("mV")
     top.legend(loc="lower right")
-    top.set_title("Whole-circuit search at tt (TEST_EN at 40 us, START at 71 us)")
+    top.set_title(f"Whole-circuit search at tt (TEST_EN at {search.T_TEST_EN * 1e6:g} us, "
+                  f"START at {search.T_START * 1e6:g} us)")
     middle.plot(time, waves["v(xdut.vg)"], label="vg")
     middle.plot(time, waves["v(xdut.va)"], label="va")
     middle.set_ylabel("V")

@@ -6,6 +6,9 @@ over -30 C to 100 C. An op-amp equalises two pnp branches with a 1:8 area ratio,
 sum of their PTAT and CTAT currents flows through a tapped output string, so that VREF is set by
 resistor ratios alone. In test mode a binary search on the 4-bit output trim code places VREF
 within one step of a tester-forced target, and the tester reads the code and later fuses it.
+The whole macro is drawn: five analog blocks, each by its own Magic script from the kit's device
+generators, and the search logic routed by the OpenROAD flow, in a VDD and VSS ring of 473.9 um by
+379.2 um (0.180 mm2), with a LEF abstract.
 
 Both trim ladders are tapped strings read through transmission-gate trees: no switch carries core
 current, so switch resistance adds neither error nor drift. The search compares the target with
@@ -31,9 +34,12 @@ the tap half a step below each trial code, so it ends on the code nearest the ta
 ## Results
 
 Every figure in this table comes from `signoff run signoff/keiro_vref.toml` as run by `.ci/run` on
-a clean clone on 2026-12-25 (commit b84ae39), with the bandgap core as extracted from its drawn layout
-(devices and wire capacitance) and the other four blocks as schematics (kit devices, junction
-areas, estimated wire loads). The search logic runs in ngspice through d_cosim. The model rows
+a clean clone on 2026-12-25 (commit b477b82), with all five analog blocks as extracted from their
+drawn layouts (devices and wire capacitance, no wire resistance), joined by the analog top
+`spice/keiro_vref.spice` with its wire-load estimates, except the three `_macro` rows, which come
+from `signoff run signoff/keiro_vref_macro.toml` in the same run on the whole extracted macro. The
+search logic runs in ngspice through d_cosim, and on the extracted macro as its routed standard
+cells at transistor level. The model rows
 are the real-number model with parameters from block runs at the same corner, and the logic and
 flow rows are RTL and the routed logic. The benches run at three corners: tt (1.8 V, 27 C),
 ss_cold (ss, 1.6 V, -30 C, res and cap high) and ff_hot (ff, 2.0 V, 100 C, res and cap low). The
@@ -41,59 +47,74 @@ worst corner is named; `doc/datasheet.md` gives every corner.
 
 | row | figure | limit | result | where |
 |---|---|---|---|---|
-| function_tt | search error | <= 1 LSB | 0.282 LSB | tt |
-| function | search error | <= 1 LSB | 0.338 LSB | ff_hot |
-| vref_trimmed | VREF after the search | 588 mV to 612 mV | 598.1 to 602.0 mV | every corner |
-| vref_trimmed_mismatch | VREF after the search | 588 mV to 612 mV | 597.6 to 602.0 mV | tt, 16 samples |
+| function_tt | search error | <= 1 LSB | 0.214 LSB | tt |
+| function | search error | <= 1 LSB | 0.435 LSB | ff_hot |
+| function_macro_tt | search error on the extracted macro | <= 1 LSB | 0.215 LSB | tt |
+| vref_trimmed | VREF after the search | 588 mV to 612 mV | 598.4 to 602.5 mV | every corner |
+| vref_trimmed_mismatch | VREF after the search | 588 mV to 612 mV | 597.1 to 602.2 mV | tt, 16 samples |
 | search_code | code against ideal code | <= 1 | 0 | every corner |
+| search_code_macro_tt | the same on the extracted macro | <= 1 | 0 | tt |
 | search_code_cold_2v0 | the same at 2.0 V, -30 C, test pin 575 mV and 625 mV | <= 1 | 0 | ss_cold |
-| drift_box | box drift, TCTRIM 4, OTRIM 8 | <= 75 ppm/C | 24.2 ppm/C | ss_cold |
-| vref_trimmed_temp | VREF at the code searched at 27 C, -30 C to 100 C | 588 mV to 612 mV | 596.1 to 598.9 mV | every corner |
-| vref_trimmed_temp_mismatch | the same, mismatch | 588 mV to 612 mV | 595.4 to 602.0 mV | tt, 16 samples |
-| drift_box_mismatch | box drift, mismatch | <= 75 ppm/C | 31.8 ppm/C | tt, 16 samples |
-| psrr_dc | DC rejection at 1.6 V, -30 C | >= 48 dB | 59.6 dB | ff process |
+| drift_box | box drift, TCTRIM 4, OTRIM 8 | <= 75 ppm/C | 24.0 ppm/C | ss_cold |
+| vref_trimmed_temp | VREF at the code searched at 27 C, -30 C to 100 C | 588 mV to 612 mV | 596.7 to 599.3 mV | every corner |
+| vref_trimmed_temp_mismatch | the same, mismatch | 588 mV to 612 mV | 594.4 to 602.3 mV | tt, 16 samples |
+| drift_box_mismatch | box drift, mismatch | <= 75 ppm/C | 43.7 ppm/C | tt, 16 samples |
+| psrr_dc | DC rejection at 1.6 V, -30 C | >= 48 dB | 58.9 dB | ff process |
 | idd_normal | supply current, normal mode | <= 60 uA | 29.7 uA | tt |
-| startup | VREF within 1 % after a 10 us ramp | <= 50 us | 37.0 us | ss_cold |
-| startup_mismatch | the same, mismatch | <= 50 us | 37.4 us | ss_cold and ff_hot, 16 samples |
-| startup_dip | recovery after a dip to 1.0 V | <= 50 us | 25.8 us | tt |
+| startup | VREF within 1 % after a 10 us ramp | <= 50 us | 25.8 us | ff_hot |
+| startup_mismatch | the same, mismatch | <= 50 us | 34.7 us | ss_cold and ff_hot, 16 samples |
+| startup_dip | recovery after a dip to 1.0 V | <= 50 us | 26.0 us | tt |
 | startup_slow_ramp | late time after a 1 ms ramp | <= 50 us | 0 us | every corner |
-| startup_release_margin | va - vt where the detector flips | >= 4 mV | 23.6 mV | ss_cold, 16 samples |
-| loop_pm | op-amp loop phase margin | >= 50 deg | 57.8 deg | ff_hot |
-| loop_pm_cold_2v0 | the same at 2.0 V, -30 C | >= 50 deg | 57.8 deg | ff process |
-| ibias_startup | bias current within 5 % | <= 25 us | 14.3 us | ss_cold |
+| startup_release_margin | va - vt where the detector flips | >= 4 mV | 25.1 mV | ss_cold, 16 samples |
+| loop_pm | op-amp loop phase margin | >= 50 deg | 58.1 deg | ff_hot |
+| loop_pm_cold_2v0 | the same at 2.0 V, -30 C | >= 50 deg | 57.9 deg | ff process |
+| ibias_startup | bias current within 5 % | <= 25 us | 14.6 us | ss_cold |
 | test_isolation | VREF change, VTEST 0 V to VDD | <= 100 uV | below 0.001 uV | every corner |
-| test_isolation_edges | VREF excursion, VTEST edges | <= 100 uV | 1.50 uV | ff_hot |
-| opamp_gain | op-amp A0 at its loop's point, 1.6 V, -30 C | >= 80 dB | 81.6 dB | ss process |
-| opamp_supply | op-amp supply sensitivity, 1.6 V, -30 C | <= 0.2 mV/V | 0.097 mV/V | ss process |
-| tree_overdrive_r1, tree_overdrive_rout | tree switch overdrive | >= 0.1 V | 0.107 V, 0.290 V | ss_cold |
-| comparator_decision, _645 | decision time at 0.5 mV | <= 1000 ns | 8.73 ns, 8.92 ns | ss_cold |
-| comparator_offset | offset three sigma | <= 1.5 mV | 1.18 mV | tt, 16 samples |
-| comparator_off_current | comparator off current | <= 10 nA | 0.038 nA | ff_hot |
-| model_vref | model against transistors, trimmed VREF over temperature | <= 1.5 mV | 0.285 mV | ff_hot |
+| test_isolation_edges | VREF excursion, VTEST edges | <= 100 uV | 2.3 uV | ff_hot |
+| isolation_edges_macro | the same on the extracted macro | <= 100 uV | 2.4 uV | ff_hot |
+| opamp_gain | op-amp A0 at its loop's point, 1.6 V, -30 C | >= 80 dB | 81.4 dB | ss process |
+| opamp_supply | op-amp supply sensitivity, 1.6 V, -30 C | <= 0.2 mV/V | 0.112 mV/V | ss process |
+| tree_overdrive_r1, tree_overdrive_rout | tree switch overdrive | >= 0.1 V | 0.108 V, 0.290 V | ss_cold |
+| comparator_decision, _645 | decision time at 0.5 mV | <= 1000 ns | 15.6 ns, 16.1 ns | ss_cold |
+| comparator_offset | offset three sigma | <= 1.5 mV | 1.00 mV | tt, 16 samples |
+| comparator_off_current | comparator off current | <= 10 nA | 0.029 nA | ff_hot |
+| model_vref | model against transistors, trimmed VREF over temperature | <= 1.5 mV | 0.287 mV | ff_hot |
 | model_code | model's searched code against the transistors' | <= 1 | 0 | every corner |
-| model_window | 600 mV from the nearer end of the model's trim window | >= 30 mV | 42.0 mV | ss_cold |
+| model_window | 600 mV from the nearer end of the model's trim window | >= 30 mV | 41.7 mV | ss_cold |
 | logic_bench | logic bench failures (Icarus, around the model) | 0 | 0 | RTL |
 | logic_reset | unknown outputs after reset (Icarus) | 0 | 0 | RTL |
 | flow_route | routing violations, OpenROAD flow on sky130hd | 0 | 0 | routed logic |
-| flow_setup, flow_hold | worst slack, slow and fast corners, 5 % derate | >= 0 ns | 998.9 ns, 0.206 ns | routed logic |
-| psrr_1mhz (stretch) | rejection at 1 MHz, 1 pF | >= 25 dB | 25.5 dB | ss_cold |
-| untrimmed_sigma (stretch) | untrimmed sigma/mean | <= 2.5 % | 1.02 % | tt, 30 samples |
-| opamp_offset (stretch) | op-amp input offset sigma | <= 0.8 mV | 1.06 mV, missed | tt, 16 samples |
-| noise_budget (stretch) | three sigma of VREF noise, 10 Hz to 1 MHz | <= 500 uV | 467.8 uV | ff_hot |
-| model_box (stretch) | the model's box drift | <= 75 ppm/C | 25.8 ppm/C | ff_hot |
+| flow_setup, flow_hold | worst slack, slow and fast corners, 5 % derate | >= 0 ns | 998.9 ns, 0.121 ns | routed logic |
+| psrr_1mhz (stretch) | rejection at 1 MHz, 1 pF | >= 25 dB | 25.6 dB | ss_cold |
+| untrimmed_sigma (stretch) | untrimmed sigma/mean | <= 2.5 % | 1.03 % | tt, 30 samples |
+| opamp_offset (stretch) | op-amp input offset sigma | <= 0.8 mV | 1.32 mV, missed | tt, 16 samples |
+| noise_budget (stretch) | three sigma of VREF noise, 10 Hz to 1 MHz | <= 500 uV | 469.9 uV | ff_hot |
+| model_box (stretch) | the model's box drift | <= 75 ppm/C | 25.2 ppm/C | tt |
+| macro_area (stretch) | whole macro, ring included | <= 160,000 um2 | 179,714 um2, missed | layout |
 
-signoff's own table labels the rows of this configuration as met on the schematic. The netlist of
-every run (`cells.spice` in its folder under `build/signoff/keiro_vref/spec/`) holds bgr_core as
-extracted by Magic, with the other four blocks from their schematics. The run ends `SIGNOFF PASS`.
+The netlist of every run (`cells.spice` in its folder under `build/signoff/keiro_vref/spec/`)
+holds all five analog blocks as extracted by Magic from their drawn layouts, each marked
+"extracted by Magic" in its first lines. The run ends `SIGNOFF PASS`.
 
-The extracted core's own configuration, `signoff/bgr_core.toml`, checks the drawn core alone: zero
-DRC errors (Magic, and KLayout on one thread), an LVS match, and row `tap_settle` (the output tap
-settling to 0.5 mV after a code step from 7 to 8, at most 1000 ns, with the comparator's test mux
-and preamp, 1 pF and a CMOS input on VREF) at 8.7 ns (tt), 36.7 ns (ss_cold) and 36.6 ns (ff_hot) on
-the extracted core, in the same CI run, which ends `SIGNOFF PASS`. The drawn core measures 379.8 um
-by 203.7 um (77,371 um2):
+Each drawn block has its own configuration, `signoff/BLOCK.toml`: zero DRC errors (Magic, and
+KLayout on one thread), an LVS match, extraction, and one row on the block alone, in the same CI
+run, each ending `SIGNOFF PASS`:
 
-![Drawn bandgap core](doc/plots/bgr_core_layout.png)
+| block | row on the block alone | figure | limit | area |
+|---|---|---|---|---|
+| bgr_core | `tap_settle`, output tap settling to 0.5 mV after a code step 7 to 8 | 36.7 ns, ss_cold | <= 1000 ns | 77,371 um2 |
+| opamp | `opamp_gain` and `opamp_supply`, at 1.6 V, -30 C, ss | 81.4 dB, 0.112 mV/V | >= 80 dB, <= 0.2 mV/V | 12,099 um2 |
+| comparator | `comparator_decision` at 0.5 mV, and `comparator_offset` three sigma over 16 samples | 15.6 ns, ss_cold; 1.00 mV, tt | <= 1000 ns, <= 1.5 mV | 18,860 um2 |
+| ibias | `ibias_startup_block`, bias current within 5 % after a 10 us ramp | 14.6 us, ss_cold | <= 25 us | 7,909 um2 |
+| bgr_startup | `release_margin`, va - vt where the start-up lets go, nominal part | 27.2 mV, ss_cold | >= 4 mV | 3,987 um2 |
+
+`signoff/keiro_vref_macro.toml` checks the whole macro: DRC in Magic and KLayout, LVS against
+`build/spice/keiro_vref_macro.spice` (written by `scripts/macro_netlist.py` from the analog top and
+the flow's own netlist of the routed logic), the LEF abstract that Magic writes with the GDS, and
+the rows `function_macro_tt`, `search_code_macro_tt` and `isolation_edges_macro` above on the
+extracted macro; it ends `SIGNOFF PASS`. Its search took 198.8 s of ngspice CPU in that run.
+
+![Drawn macro](doc/plots/keiro_vref_layout.png)
 
 Open items are listed in `signoff/pending`, which CI prints. Design failures met on the way, with
 their fixes, are in `doc/design-notes.md`, and the review of the plan is in
@@ -109,19 +130,27 @@ against the locked limits in `signoff/keiro_vref.limits.toml`. The SKY130 kit mu
 under `$PDK_ROOT` (`$PDK_ROOT/sky130A`).
 
 Run the whole-circuit search at the typical corner. It builds the logic's d_cosim library and the
-drawn core, then starts the supply, enables test mode, pulses START and prints the trimmed VREF,
+drawn blocks, then starts the supply, enables test mode, pulses START and prints the trimmed VREF,
 CODE and DONE:
 
     make search-tt
 
-Draw the bandgap core with Magic (`magic` on the path) and check it. The layout goes to
-`build/layout/bgr_core.gds`:
+Draw the five analog blocks with Magic (`magic` on the path) into `build/layout/BLOCK.gds`, and
+check one of them:
 
     make layout
     signoff run signoff/bgr_core.toml --only drc,lvs,pex
 
+Assemble the macro: this routes the logic through the flow, writes the macro's LVS reference,
+draws the top with its ring, pins and antenna check, and writes `build/layout/keiro_vref.gds` and
+its LEF, `build/layout/keiro_vref.lef`. `make wire-loads` then compares the top's extracted wire
+capacitance with the analog top's estimates:
+
+    make macro
+    signoff run signoff/keiro_vref_macro.toml
+
 The search logic has its own bench around the real-number model (`make logic`, Icarus) and goes
-through the OpenROAD flow on sky130hd (`make flow`, about 70 s, results under `build/flow/`).
+through the OpenROAD flow on sky130hd (`make flow`, about 80 s, results under `build/flow/`).
 
 Longer runs stay out of CI and record their results, failures too, in `doc/review-runs.md`:
 `make review-runs` (the review's loop, release, comparator and op-amp runs), `make release-runs`
@@ -138,10 +167,13 @@ tests and signs off every configuration in `signoff/`:
 
 `.ci/run` calls `make check`, which is the project's test command. Only a last line of
 `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPEN` would mean that everything that
-failed is on the pending list. Both configurations end `SIGNOFF PASS` today, and
-`signoff run signoff/keiro_vref.toml --release` on the same clean clone (commit b84ae39) ends
-`SIGNOFF PASS` too. The one item left in
-`signoff/pending` is the stretch row `opamp_offset`, which gates nothing.
+failed is on the pending list. Every configuration in `signoff/` (the whole circuit, the macro and
+the five blocks) ends `SIGNOFF PASS` in `.ci/run` on a clean clone (commit b477b82: 1,455 s on 8
+cores, 117.5 CPU-minutes from `time`), and `signoff run signoff/keiro_vref.toml --release` and
+`signoff run signoff/keiro_vref_macro.toml --release` on the same clone end `SIGNOFF PASS` too.
+`signoff/pending` holds two missed stretch rows, `opamp_offset` and `macro_area`, which gate
+nothing, and `macro-antenna`: signoff runs no antenna rules on drawn layouts, and Magic's antenna
+check in `make macro` stands in.
 
 ## Ports
 
@@ -173,7 +205,7 @@ half, cclk, cmp) in place of CLK, START, OTRIM, CODE and DONE.
 | benches/ | ngspice decks, the whole-circuit search bench, the model's block runs and benches, the logic bench and the flow's report reader |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | scripts/ | the configurations and scripts of the runs outside CI, and the plot scripts |
-| layout/ | the Magic script that draws the bandgap core |
+| layout/ | one Magic script a block, the macro top's script and the drawing primitives they share |
 | tests/ | unit tests, test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
 | doc/ | datasheet, design notes, design review, review runs and plots |
 

@@ -5,15 +5,17 @@ SKY130. An op-amp equalises two pnp branches with a 1:8 area ratio, and the mirr
 PTAT and CTAT currents flows through a tapped output string, so that VREF is set by resistor
 ratios. The output is trimmed in 16 steps of about 5.9 mV by a binary search that runs on the chip
 against a target voltage forced by the tester, and a 3-bit code sets the temperature coefficient.
-It draws 29.7 uA in normal mode. After the trim the nominal part stays within 596.1 mV to 598.9 mV over
--30 C to 100 C at the three sign-off corners.
+It draws 29.7 uA in normal mode. After the trim the nominal part stays within 596.7 mV to 599.3 mV over
+-30 C to 100 C at the three sign-off corners. The whole macro is drawn, 473.9 um by 379.2 um.
 
-Every figure below names the run that made it and says whether it comes from the extracted core,
-the schematic or the model. **Extracted core** means the bandgap core as extracted from its drawn
-layout (devices and wire capacitance, no wire resistance) with the bias block, op-amp, start-up
-and comparator as transistor-level schematics on the kit, with junction areas and estimated wire
-loads, and the search logic in ngspice through d_cosim. Unless a figure says otherwise, it comes
-from `signoff run signoff/keiro_vref.toml` as run by `.ci/run` on 2026-12-25 (commit b84ae39). The
+Every figure below names the run that made it and says whether it comes from the extracted blocks,
+the extracted macro or the model. **Extracted blocks** means the five analog blocks (bandgap core,
+bias block, op-amp, start-up and comparator), each as extracted from its drawn layout (devices and
+wire capacitance, no wire resistance), joined by the analog top `spice/keiro_vref.spice` with its
+wire-load estimates, and the search logic in ngspice through d_cosim. **Extracted macro** means the
+whole drawn macro as extracted, its own wires and the routed logic's standard cells included.
+Unless a figure says otherwise, it comes from `signoff run signoff/keiro_vref.toml` as run by
+`.ci/run` on a clean clone on 2026-12-25 (commit b477b82). The
 corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -30 C, resistors and capacitors high) and ff_hot
 (ff, 2.0 V, 100 C, resistors and capacitors low).
 
@@ -48,17 +50,18 @@ corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -30 C, resistors and capacitor
 In normal mode (TEST_EN low) OTRIM selects the output tap and TCTRIM the TC tap. The logic is held
 in reset, the comparator is unpowered and CODE repeats OTRIM. VREF does not depend on VTEST in this
 mode: its largest change as VTEST sweeps from 0 V to the supply is below 0.001 uV, and
-1.50 uV for VTEST edges of 10 ns through 1 kOhm (limit 100 uV).
+2.3 uV for VTEST edges of 10 ns through 1 kOhm (limit 100 uV) at ff_hot on the extracted blocks,
+and 2.4 uV on the extracted macro (`signoff run signoff/keiro_vref_macro.toml`, same commit).
 
 VREF comes up by itself. A start-up circuit holds the op-amp and pulls the mirror gate down until
 the core's Q1 conducts, and lets go near the peak of the core's own direction signal va - vt. The
 bias block has its own start-up. After a 10 us supply ramp from 0 V, VREF is within 1 % of its final
-value after 28.5 us, 37.0 us and 26.3 us at tt, ss_cold and ff_hot
+value after 14.3 us, 23.4 us and 25.8 us at tt, ss_cold and ff_hot
 (limit 50 us).
 
 ![Start-up](plots/startup.png)
 
-VREF through a 10 us supply ramp from 0 V, `startup` bench, extracted core.
+VREF through a 10 us supply ramp from 0 V, `startup` bench, extracted blocks.
 
 ## Trimming
 
@@ -78,9 +81,13 @@ search, and DONE stays low until that search has ended.
 
 ![Search](plots/search_tt.png)
 
-The whole-circuit search at tt, `search` bench, extracted core: the supply ramps from 0 V, TEST_EN
-rises at 40 us and START at 71 us. The search tries codes 8, 4, 6 and 7 and ends on code
-7 with VREF at 598.3 mV.
+The whole-circuit search at tt, `search` bench, extracted blocks. The bench first brings the part
+up in normal mode from a dead supply and sweeps the 16 codes; the transient shown starts from that
+settled point, TEST_EN rises at 5 us and START at 36 us. The search tries codes 8, 4, 6 and 7,
+DONE rises at 145.1 us, and it ends on code 7 with VREF at 598.7 mV. On the extracted macro, with
+the logic as extracted standard cells and CLK, START and TEST_EN driven as the tester drives them
+(`macro_search` bench), it tries the same codes and ends on code 7 at 598.7 mV, 0.215 LSB from
+VTEST, with DONE high at 122.0 us of its own time base.
 
 ### Trim window and trim map
 
@@ -104,7 +111,8 @@ OTRIM 8 at the three corners (model, `make trim-map`).
 
 `make tester` runs the trim procedure above with the search logic around the model on 200 model
 parts a corner, drawn with fixed seeds from the mismatch runs' sigmas ([review runs](review-runs.md)), and
-then holds each part's code over -30 C to 100 C and 1.6 V to 2.0 V.
+then holds each part's code over -30 C to 100 C and 1.6 V to 2.0 V (run at commit 5d1f021, with the
+sigmas of the runs on the extracted blocks).
 
 | corner | trimmed VREF, min to max | mean, sigma | yield in 588 mV to 612 mV |
 |---|---|---|---|
@@ -113,84 +121,84 @@ then holds each part's code over -30 C to 100 C and 1.6 V to 2.0 V.
 | ff_hot | 594.57 mV to 603.15 mV | 599.28 mV, 1.80 mV | 200 of 200 |
 
 These are model figures. On the transistors, 16 fixed-seed mismatch samples at tt searched at 27 C
-and held from -30 C to 100 C read 595.4 mV to 602.0 mV
-(`trim_temp` bench, extracted core).
+and held from -30 C to 100 C read 594.4 mV to 602.3 mV
+(`trim_temp` bench, extracted blocks).
 
 ## Electrical characteristics
 
-Extracted core, `signoff run signoff/keiro_vref.toml`. The last two rows are model figures, from block runs at the same corner.
+Extracted blocks, `signoff run signoff/keiro_vref.toml` (commit b477b82). The last two rows are model figures, from block runs at the same corner.
 
 | parameter | condition | tt | ss_cold | ff_hot | limit | bench |
 |---|---|---|---|---|---|---|
-| VREF after the search | VTEST = 600 mV, at the corner | 598.3 mV | 598.1 mV | 602.0 mV | 588 to 612 mV | search |
-| search error | against VTEST | 0.282 LSB | 0.332 LSB | 0.338 LSB | <= 1 LSB | search |
+| VREF after the search | VTEST = 600 mV, at the corner | 598.7 mV | 598.4 mV | 602.5 mV | 588 to 612 mV | search |
+| search error | against VTEST | 0.214 LSB | 0.269 LSB | 0.435 LSB | <= 1 LSB | search |
 | searched code against the ideal code | | 0 | 0 | 0 | <= 1 | search |
-| trimmed VREF over temperature | searched at 27 C, held, -30 C to 100 C | 596.5 to 598.4 mV | 597.0 to 598.9 mV | 596.1 to 597.9 mV | 588 to 612 mV | trim_temp |
-| box drift | -30 C to 100 C, TCTRIM 4, OTRIM 8 | 23.6 ppm/C | 24.2 ppm/C | 22.2 ppm/C | <= 75 ppm/C | tempco |
-| DC supply rejection | 1.6 V, -30 C, process of the corner | 70.6 dB | 74.3 dB | 59.6 dB | >= 48 dB | psrr |
-| supply rejection at 1 MHz | 1 pF on VREF | 25.6 dB | 25.5 dB | 25.9 dB | >= 25 dB (stretch) | psrr |
+| trimmed VREF over temperature | searched at 27 C, held, -30 C to 100 C | 597.0 to 598.7 mV | 597.4 to 599.3 mV | 596.7 to 598.3 mV | 588 to 612 mV | trim_temp |
+| box drift | -30 C to 100 C, TCTRIM 4, OTRIM 8 | 22.9 ppm/C | 24.0 ppm/C | 20.7 ppm/C | <= 75 ppm/C | tempco |
+| DC supply rejection | 1.6 V, -30 C, process of the corner | 68.3 dB | 71.1 dB | 58.9 dB | >= 48 dB | psrr |
+| supply rejection at 1 MHz | 1 pF on VREF | 25.7 dB | 25.6 dB | 26.0 dB | >= 25 dB (stretch) | psrr |
 | supply current | normal mode, after start-up | 29.7 uA | | | <= 60 uA | idd |
-| start-up, VREF within 1 % | 0 V to VDD in 10 us | 28.5 us | 37.0 us | 26.3 us | <= 50 us | startup |
-| start-up, bias within 5 % | same ramp | 12.7 us | 14.3 us | 11.0 us | <= 25 us | startup |
-| recovery after a dip to 1.0 V | 20 us dip, from the supply's return | 25.8 us | 20.6 us | 15.7 us | <= 50 us | startup |
-| op-amp loop phase margin | loop broken at vg | 61.8 deg | 66.3 deg | 57.8 deg | >= 50 deg | loop |
+| start-up, VREF within 1 % | 0 V to VDD in 10 us | 14.3 us | 23.4 us | 25.8 us | <= 50 us | startup |
+| start-up, bias within 5 % | same ramp | 12.9 us | 14.6 us | 11.2 us | <= 25 us | startup |
+| recovery after a dip to 1.0 V | 20 us dip, from the supply's return | 26.0 us | 18.8 us | 16.5 us | <= 50 us | startup |
+| op-amp loop phase margin | loop broken at vg | 61.7 deg | 65.9 deg | 58.1 deg | >= 50 deg | loop |
 | VREF change with VTEST | TEST_EN low, VTEST 0 V to VDD | below 0.001 uV | below 0.001 uV | below 0.001 uV | <= 100 uV | isolation |
-| VREF excursion with VTEST edges | TEST_EN low, 10 ns edges through 1 kOhm | 0.100 uV | 0.100 uV | 1.50 uV | <= 100 uV | isolation_edges |
-| output noise, 10 Hz to 1 MHz | normal mode, three sigma | 411.4 uV | 368.4 uV | 467.8 uV | <= 500 uV (stretch) | noise |
-| comparator decision time | 0.5 mV overdrive, 555 mV | 7.41 ns | 8.73 ns | 7.58 ns | <= 1 us | comparator |
-| comparator off current | TEST_EN low | 0.01 nA | 0.0085 nA | 0.038 nA | <= 10 nA | comparator |
-| model against transistors | trimmed VREF, -30 C to 100 C, at the transistors' code | 0.105 mV | 0.190 mV | 0.285 mV | <= 1.5 mV | model |
-| model box drift | TCTRIM 4, OTRIM 8 (model) | 25.5 ppm/C | 24.9 ppm/C | 25.8 ppm/C | | model_map |
+| VREF excursion with VTEST edges | TEST_EN low, 10 ns edges through 1 kOhm | 0.8 uV | 0.7 uV | 2.3 uV | <= 100 uV | isolation_edges |
+| output noise, 10 Hz to 1 MHz | normal mode, three sigma | 413.6 uV | 370.3 uV | 469.9 uV | <= 500 uV (stretch) | noise |
+| comparator decision time | 0.5 mV overdrive, 555 mV | 13.2 ns | 15.6 ns | 13.8 ns | <= 1 us | comparator |
+| comparator off current | TEST_EN low | 0.011 nA | 0.0098 nA | 0.029 nA | <= 10 nA | comparator |
+| model against transistors | trimmed VREF, -30 C to 100 C, at the transistors' code | 0.125 mV | 0.206 mV | 0.287 mV | <= 1.5 mV | model |
+| model box drift | TCTRIM 4, OTRIM 8 (model) | 25.2 ppm/C | 24.9 ppm/C | 24.9 ppm/C | | model_map |
 
-Mismatch, 16 fixed-seed samples at tt unless named: VREF after the search 597.6
-mV to 602.0 mV (`search`); box drift 13.1 ppm/C to
-31.8 ppm/C (`tempco`); untrimmed VREF sigma/mean 1.02 % over
-30 samples (`untrimmed`); start-up at most 37.4 us over 16 samples at ss_cold and
-ff_hot; start-up release margin at least 23.6 mV over 16 samples at ss_cold
-(`release`, limit 4 mV; 200-sample runs in [review runs](review-runs.md)); comparator offset three sigma
-1.18 mV; op-amp input offset sigma 1.06 mV (stretch budget
-0.8 mV).
+Mismatch, 16 fixed-seed samples at tt unless named: VREF after the search 597.1 mV to 602.2 mV
+(`search`); box drift 20.1 ppm/C to 43.7 ppm/C (`tempco`); untrimmed VREF sigma/mean 1.03 % over
+30 samples (`untrimmed`); start-up at most 34.7 us over 16 samples at ss_cold and ff_hot; start-up
+release margin at least 25.1 mV over 16 samples at ss_cold (`release`, limit 4 mV; 200-sample runs
+in [review runs](review-runs.md)); comparator offset three sigma 1.00 mV; op-amp input offset sigma
+1.32 mV (stretch budget 0.8 mV, missed). Over 64 samples of the drawn op-amp alone the offset sigma
+is 1.049 mV (`signoff sim signoff/opamp.toml opamp --corner tt --samples 64`, extracted op-amp,
+[review runs](review-runs.md)), the figure the model's population uses.
 
 ## VREF against temperature
 
 ![Trimmed VREF against temperature](plots/vref_trimmed.png)
 
 Trimmed VREF against temperature at each corner: the code searched at 27 C against 600 mV, held
-on the CODE pins in normal mode (`trim_temp` bench, extracted core, TCTRIM 4).
+on the CODE pins in normal mode (`trim_temp` bench, extracted blocks, TCTRIM 4).
 
 ![VREF against temperature](plots/vref_temperature.png)
 
-VREF at the fixed codes TCTRIM 4 and OTRIM 8 (`tempco` bench, extracted core).
+VREF at the fixed codes TCTRIM 4 and OTRIM 8 (`tempco` bench, extracted blocks).
 
 ## Supply rejection and loop gain
 
 ![Supply rejection](plots/psrr.png)
 
 Supply rejection of VREF with 1 pF of load at each corner's own supply (`psrr` bench, extracted
-core).
+blocks).
 
 ![Loop gain](plots/loop_gain.png)
 
 Loop gain and phase of the op-amp around the core, broken at vg by Middlebrook's double injection
-(`loop` bench, extracted core).
+(`loop` bench, extracted blocks).
 
 ## Noise
 
-The noise figures come from `.noise` on the normal-mode circuit (`noise` bench, extracted core,
+The noise figures come from `.noise` on the normal-mode circuit (`noise` bench, extracted blocks,
 default sparse solver). ngspice has no periodic noise analysis and its devices are silent in
 transient, so the noise that the search sees is an estimate from this normal-mode run, not a
 simulation of the clocked comparator.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| density at 10 Hz | 6770 nV/sqrt(Hz) | 6810 nV/sqrt(Hz) | 6640 nV/sqrt(Hz) |
-| density at 1 kHz | 792 nV/sqrt(Hz) | 790 nV/sqrt(Hz) | 789 nV/sqrt(Hz) |
-| density at 100 kHz | 194 nV/sqrt(Hz) | 165 nV/sqrt(Hz) | 232 nV/sqrt(Hz) |
-| rms, 0.1 Hz to 10 Hz | 47.0 uV | 47.2 uV | 46.5 uV |
-| rms, 10 Hz to 1 MHz | 137 uV | 123 uV | 156 uV |
+| density at 10 Hz | 6760 nV/sqrt(Hz) | 6810 nV/sqrt(Hz) | 6630 nV/sqrt(Hz) |
+| density at 1 kHz | 791 nV/sqrt(Hz) | 789 nV/sqrt(Hz) | 787 nV/sqrt(Hz) |
+| density at 100 kHz | 197 nV/sqrt(Hz) | 168 nV/sqrt(Hz) | 235 nV/sqrt(Hz) |
+| rms, 0.1 Hz to 10 Hz | 47.0 uV | 47.2 uV | 46.4 uV |
+| rms, 10 Hz to 1 MHz | 138 uV | 123 uV | 157 uV |
 
 The trimmed-VREF budget gives noise 0.5 mV, against which three sigma of the 10 Hz to 1 MHz
-figure reads 467.8 uV at worst. The same deck checks that the kit's poly resistor
+figure reads 469.9 uV at worst (ff_hot). The same deck checks that the kit's poly resistor
 makes noise: one string unit alone reads 5.77 nV/sqrt(Hz) at 1 kHz and 27 C against 5.77 nV/sqrt(Hz)
 from 4kTR.
 
@@ -208,7 +216,7 @@ circuit's VREF as a parameter. `model/params_tt.txt` is the typical set (`make m
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| largest difference from the transistors over -30 C to 100 C | 0.105 mV | 0.190 mV | 0.285 mV | <= 1.5 mV |
+| largest difference from the transistors over -30 C to 100 C | 0.125 mV | 0.206 mV | 0.287 mV | <= 1.5 mV |
 | model's searched code against the transistors' | 0 | 0 | 0 | <= 1 |
 
 ## Search logic
@@ -220,7 +228,7 @@ pulses of 1 us and 50 us, START during a search, TEST_EN falling mid-search, pow
 high, normal mode). Its Icarus reset test finds 0 unknown outputs. Through the
 kit's stock OpenROAD flow on sky130hd it routes with 0 violations, and its worst slack
 with a 5 % derate, each corner timed in its own OpenSTA session, is 998.9 ns for setup and
-0.206 ns for hold (`flow` bench, 105 cells, 907 um2 of cell area).
+0.121 ns for hold (`flow` bench, 104 cells, 897 um2 of cell area).
 
 ## Layout
 

@@ -475,3 +475,16 @@ START and TEST_EN in the macro's search bench is now a PWL with a point every 0.
 2 ns edge and for 2.4 ns after it, so that the breakpoints hold the step short where the flops
 switch. The bench also fails if the four strobes do not try the codes that the binary search
 requires.
+
+**The analog top's wire-load estimates were low.** The top's own wires, from the extracted macro
+less the capacitance inside each block (`make wire-loads`, extracted macro), read 78.7 fF on va and
+83.3 fF on vt against 20 fF estimates, 70.4 fF on vg, which had none, 44.1 fF and 42.2 fF on ib_op
+and ib_su against 15 fF, and 9.4 fF on run against 10 fF; VREF (24.2 fF) and ib_cmp (10.9 fF) were
+below theirs. The estimates were set before the top was drawn, from straight runs between block
+edges, and the drawn wires go round the core and along the ring. The estimates in
+`spice/keiro_vref.spice` (and in `benches/loop.sp`, which builds its own loop around the same
+nodes) are now va 100 fF, vt 100 fF, vg 90 fF, VREF 40 fF, ib_op 55 fF, ib_su 55 fF, ib_cmp 30 fF
+and run 15 fF, each above its extracted top wire, and `make check` fails if one falls below
+(`scripts/wire_loads.py`). Every row held: the loop's phase margin at ff_hot went from 58.37 deg
+at commit 5d1f021 to 58.06 deg at commit b477b82 (`signoff run signoff/keiro_vref.toml`, extracted
+blocks), and the figures above are from `make wire-loads` in `.ci/run` at commit b477b82.
