@@ -388,6 +388,13 @@ against CLK. That path is asynchronous by design (START clears DONE at once, and
 DONE only after a search), so it is a false path, and the 1 us bound applies only to CLK's register
 inputs.
 
+**The flow's own LVS target fails as installed.** `make lvs` of the stock flow on sky130hd, run on
+the routed trim_ctrl of commit b477b82, stops in KLayout reading the concatenated netlist
+`6_final_concat.cdl`: "Pin count mismatch between circuit definition and circuit call: 6 expected,
+got 7" (the platform's `lvs/sky130hd.lylvs`). The logic is therefore checked inside the macro's
+LVS in Netgen, where its reference is the flow's own `6_final.cdl` of the routed block in the
+kit's standard-cell masters, joined to the analog top by `scripts/macro_netlist.py`.
+
 ## Drawn blocks
 
 **Drops of the start-up's two rows collided.** The first start-up script brought every terminal
