@@ -188,6 +188,24 @@ def check_trials(trace):
         raise BenchError(f"{len(trace)} strobes, not 4")
 
 
+def strobe_kicks(waves, trace):
+    """Return, for each strobe, VREF's largest move and its move at the logic's next edge.
+
+    Both are taken against VREF at the strobe's rise, over the half clock period in which the
+    code and half stay put; the next edge is read 20 ns before the logic moves them.
+    """
+    times, vref = waves["time"], waves["v(vref)"]
+    kicks = []
+    for rise, _, before, _ in trace:
+        end = rise + CLK_PERIOD / 2 - 20e-9
+        window = [v for t, v in zip(times, vref) if rise < t <= end]
+        if not window:
+            raise BenchError(f"no VREF sample in the half period after the strobe at {rise * 1e6:.2f} us")
+        peak = max(window, key=lambda v: abs(v - before)) - before
+        kicks.append((peak, value_at(times, vref, end) - before))
+    return kicks
+
+
 def main():
     started = time.monotonic()
     env = environment()
@@ -224,6 +242,10 @@ def main():
         print(f"macro_search: strobe at {rise * 1e6:.2f} us, code {code}, tap {vref * 1e3:.2f} mV, "
               f"cmp {cmp}")
     check_trials(trace)
+    kicks = strobe_kicks(waves, trace)
+    for (rise, *_), (peak, end) in zip(trace, kicks):
+        print(f"macro_search: strobe at {rise * 1e6:.2f} us moves VREF by {peak * 1e3:+.3f} mV at most, "
+              f"{end * 1e3:+.3f} mV at the logic's next edge")
     offset = (result["vref"] - vrefs[result["code"]]) * 1e3
     print(f"macro_search: VREF at the end is {offset:.3f} mV from the sweep's code {result['code']}")
     for node in ("v(xdut.vg)", "v(xdut.va)"):
@@ -240,6 +262,8 @@ def main():
         "done": 1,
         "lsb_mv": lsb * 1e3,
         "done_us": result["done_rise"] * 1e6,
+        "strobe_kick_mv": max(abs(peak) for peak, _ in kicks) * 1e3,
+        "strobe_kick_end_mv": max(abs(end) for _, end in kicks) * 1e3,
     }
     figures.update({f"vref_code{code}_mv": vref * 1e3 for code, vref in enumerate(vrefs)})
     for name, value in figures.items():

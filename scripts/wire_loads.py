@@ -55,7 +55,7 @@ def top_connections():
     estimates = {}
     blocks = []
     for line in read_lines(TOP):
-        words = line.split()
+        words = line.split("$")[0].split()
         if not words:
             continue
         if words[0].upper().startswith("CW"):

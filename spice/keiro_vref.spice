@@ -8,12 +8,14 @@ XCORE VDD VSS vg va vt vb VREF code0 code1 code2 code3 half TCTRIM0 TCTRIM1 TCTR
 XSTART VDD VSS vg va ib_su run bgr_startup
 XCMP VDD VSS TEST_EN VREF VTEST cclk ib_cmp cmp comparator
 
-* antenna diodes at the TC tree inputs and the TEST_EN gates
-XDTC0 VSS TCTRIM0 sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
-XDTC1 VSS TCTRIM1 sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
-XDTC2 VSS TCTRIM2 sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
-XDTEST_BIAS VSS TEST_EN sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
-XDTEST_CMP VSS TEST_EN sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
+* antenna diodes at the TC tree inputs and the TEST_EN gates, each 0.45 um square: any
+* diffusion on the net lifts Magic's antenna limit above these runs, and a small one adds
+* little leakage or capacitance to the pin
+XDTC0 VSS TCTRIM0 sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8 $ at the core's TC pin
+XDTC1 VSS TCTRIM1 sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8 $ at the core's TC pin
+XDTC2 VSS TCTRIM2 sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8 $ at the core's TC pin
+XDTEST_BIAS VSS TEST_EN sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8 $ beside the bias block's gating
+XDTEST_CMP VSS TEST_EN sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8 $ beside the comparator's gating
 
 * Wire loads, raised above the top-level wiring extracted from the drawn macro
 * (scripts/wire_loads.py), each to ground

@@ -130,3 +130,21 @@ def test_missing_strobe():
     trace = [(57e-6, 8, 0.6016, 0), (77e-6, 12, 0.6249, 0), (97e-6, 14, 0.6366, 0)]
     with pytest.raises(macro_search.BenchError, match="3 strobes"):
         macro_search.check_trials(trace)
+
+
+def test_strobe_kicks():
+    # VREF dips 1.2 mV just after the strobe and comes back within 0.05 mV by the next edge
+    rise = 57e-6
+    times = [rise - 1e-6, rise, rise + 25e-9, rise + 1e-6, rise + 4.9e-6, rise + 5.1e-6]
+    vref = [0.5899, 0.5899, 0.5887, 0.58985, 0.58995, 0.5950]
+    kicks = macro_search.strobe_kicks({"time": times, "v(vref)": vref}, [(rise, 8, 0.5899, 1)])
+    peak, end = kicks[0]
+    assert peak == pytest.approx(-1.2e-3)
+    assert end == pytest.approx(0.05e-3)
+
+
+def test_strobe_kicks_without_samples():
+    rise = 57e-6
+    with pytest.raises(macro_search.BenchError, match="no VREF sample"):
+        macro_search.strobe_kicks({"time": [rise - 1e-6, rise, rise + 6e-6],
+                                   "v(vref)": [0.59, 0.59, 0.59]}, [(rise, 8, 0.59, 1)])

@@ -435,6 +435,29 @@ contact 0.32 um outside the diffusion and the nfet's 0.275 um, and the bar at th
 needs 1.2 um from the bottom plate's metal 3 and 1.34 um from the plate (capm.2b, capm.11). The
 comparator's landings were moved out.
 
+**The op-amp's offset stays above the stretch budget once drawn.** Attempts at row
+`opamp_offset` (0.8 mV, stretch): first, the load went from 16 um2 to 64 um2 (1.52 mV to 0.97 mV
+over 16 samples, schematic, section above); second, 64 samples on the schematic, which read
+0.795 mV; third, the pair and the loads drawn common-centroid (ABBA, a dummy at each end, one
+shared tail), which read 1.049 mV over 64 samples on the drawn op-amp
+(`signoff sim signoff/opamp.toml opamp --corner tt --samples 64`, extracted, `doc/review-runs.md`)
+and 1.316 mV over the row's 16 samples. The 64 draws hold one sample at 4.014 mV, which is also
+the row's first sample. The remaining term is the input pair's area (160 um2), and a larger pair
+loads va and vt. The row stays in `signoff/pending`, missed, with the 64-sample figure as the best.
+
+**The bias block's PMOS mirror is one row, not interdigitated.** Xmp1, Xmp2, Xmop and Xmsu are
+each one finger (w = 8 um, l = 16 um), drawn as one row: dummy, Xmop, Xmp1, Xmp2, Xmsu, dummy, with
+the mirror's two devices side by side at the centre and one gate bar. Interdigitating them would
+mean splitting each into fingers, which was not done. Their mismatch enters only the bias currents,
+and rows `ibias_startup` and `ibias_startup_block` hold on the drawn block.
+
+**The macro is larger than the plan's 0.16 mm2.** The drawn macro measures 473.9 um by 379.2 um,
+179,714 um2 (stretch row `macro_area`, `signoff run signoff/keiro_vref_macro.toml`, layout). The
+blocks and the logic sum to about 123,500 um2; the band under the core is as tall as the bias block
+stacked on the logic, and as wide as the blocks side by side. The comparator alone is 18,860 um2
+against its 10,000 um2 share, set by its six MIM plates and its 18-column load resistor array. No
+attempt to shrink a block has been made yet; the row stays in `signoff/pending`, missed.
+
 **The resistor length came out as drawn.** The layout notes expected Magic to extract a
 res_high_po's l as its drawn body plus 0.16 um. The generator's l (28.7 um in the op-amp, 55.4 um
 in the bias block, 87.2 um in the comparator) extracted exactly, so the schematics keep their l.
