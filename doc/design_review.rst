@@ -349,7 +349,8 @@ drawn, every row of ``signoff/keiro_vref.toml`` simulates all five blocks as ext
      - ``.ci/run`` on a clean clone with an empty HOME (commit b477b82, 8 cores), with every
        block drawn, seven configurations and both rows on the extracted macro: 1,455 s of wall
        time and 117.5 CPU-minutes (user 115.3 min, system 2.1 min, from ``time bash .ci/run``),
-       every configuration ending ``SIGNOFF PASS``.
+       every configuration ending ``SIGNOFF PASS``. The same on commit beb4b98: 1,264 s and
+       100.9 CPU-minutes (user 99.1 min, system 1.8 min), with the same figures.
    * - V2
      - Once a block is drawn every row simulates its extraction, so a slip planted in
        ``spice/opamp.spice`` alone (fault ``opamp_input_width``) no longer reaches

@@ -169,8 +169,9 @@ tests and signs off every configuration in `signoff/`:
 `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPEN` would mean that everything that
 failed is on the pending list. Every configuration in `signoff/` (the whole circuit, the macro and
 the five blocks) ends `SIGNOFF PASS` in `.ci/run` on a clean clone (commit b477b82: 1,455 s on 8
-cores, 117.5 CPU-minutes from `time`), and `signoff run signoff/keiro_vref.toml --release` and
-`signoff run signoff/keiro_vref_macro.toml --release` on the same clone end `SIGNOFF PASS` too.
+cores, 117.5 CPU-minutes from `time`; again at commit beb4b98 in 1,264 s and 100.9 CPU-minutes,
+with the same figures), and `signoff run signoff/keiro_vref.toml --release` and
+`signoff run signoff/keiro_vref_macro.toml --release` on the clone of commit b477b82 end `SIGNOFF PASS` too.
 `signoff/pending` holds two missed stretch rows, `opamp_offset` and `macro_area`, which gate
 nothing, and `macro-antenna`: signoff runs no antenna rules on drawn layouts, and Magic's antenna
 check in `make macro` stands in.

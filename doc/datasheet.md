@@ -87,7 +87,10 @@ settled point, TEST_EN rises at 5 us and START at 36 us. The search tries codes 
 DONE rises at 145.1 us, and it ends on code 7 with VREF at 598.7 mV. On the extracted macro, with
 the logic as extracted standard cells and CLK, START and TEST_EN driven as the tester drives them
 (`macro_search` bench), it tries the same codes and ends on code 7 at 598.7 mV, 0.215 LSB from
-VTEST, with DONE high at 122.0 us of its own time base.
+VTEST, with DONE high at 122.0 us of its own time base. Each strobe's rise there pulls VREF down by 1.1 mV to 1.4 mV
+for about 200 ns, and VREF is back within 0.084 mV of its value before the strobe at the logic's
+next edge, 5 us later, inside the plan's 0.5 mV for the strobe's settling (`macro_search` bench,
+tt, extracted macro, `.ci/run` at commit beb4b98).
 
 ### Trim window and trim map
 
