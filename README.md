@@ -61,8 +61,8 @@ worst corner is named; `doc/datasheet.md` gives every corner.
 | drift_box_mismatch | box drift, mismatch | <= 75 ppm/C | 43.7 ppm/C | tt, 16 samples |
 | psrr_dc | DC rejection at 1.6 V, -30 C | >= 48 dB | 58.9 dB | ff process |
 | idd_normal | supply current, normal mode | <= 60 uA | 29.7 uA | tt |
-| startup | VREF within 1 % after a 10 us ramp | <= 50 us | 25.8 us | ff_hot |
-| startup_mismatch | the same, mismatch | <= 50 us | 34.7 us | ss_cold and ff_hot, 16 samples |
+| startup | VREF within 1 % after a 10 us ramp, with a 5 nA sink on the bias block's vgn | <= 50 us | 25.8 us | ff_hot |
+| startup_mismatch | the same with a 5 nA sink on vgn, mismatch | <= 50 us | 34.7 us | ss_cold and ff_hot, 16 samples |
 | startup_dip | recovery after a dip to 1.0 V | <= 50 us | 26.0 us | tt |
 | startup_slow_ramp | late time after a 1 ms ramp | <= 50 us | 0 us | every corner |
 | startup_release_margin | va - vt where the detector flips | >= 4 mV | 25.1 mV | ss_cold, 16 samples |

@@ -56,12 +56,15 @@ and 2.4 uV on the extracted macro (`signoff run signoff/keiro_vref_macro.toml`, 
 VREF comes up by itself. A start-up circuit holds the op-amp and pulls the mirror gate down until
 the core's Q1 conducts, and lets go near the peak of the core's own direction signal va - vt. The
 bias block has its own start-up. After a 10 us supply ramp from 0 V, VREF is within 1 % of its final
-value after 14.3 us, 23.4 us and 25.8 us at tt, ss_cold and ff_hot
-(limit 50 us).
+value after 14.3 us, 23.4 us and 25.8 us at tt, ss_cold and ff_hot (limit 50 us). These times are
+taken with a 5 nA sink from the bias block's NMOS mirror gate (vgn) to VSS, which the `startup`
+bench adds as a bound on the junction leakage that can hold the bias block at zero current. Without
+the sink VREF settles later at tt, and at high supply and cold it rises well above its final value
+before it settles. Rely on VREF only from 50 us after the start of the supply ramp, the limit above.
 
 ![Start-up](plots/startup.png)
 
-VREF through a 10 us supply ramp from 0 V, `startup` bench, extracted blocks.
+VREF through a 10 us supply ramp from 0 V with a 5 nA sink on vgn, `startup` bench, extracted blocks.
 
 ## Trimming
 
@@ -141,7 +144,7 @@ Extracted blocks, `signoff run signoff/keiro_vref.toml` (commit b477b82). The la
 | DC supply rejection | 1.6 V, -30 C, process of the corner | 68.3 dB | 71.1 dB | 58.9 dB | >= 48 dB | psrr |
 | supply rejection at 1 MHz | 1 pF on VREF | 25.7 dB | 25.6 dB | 26.0 dB | >= 25 dB (stretch) | psrr |
 | supply current | normal mode, after start-up | 29.7 uA | | | <= 60 uA | idd |
-| start-up, VREF within 1 % | 0 V to VDD in 10 us | 14.3 us | 23.4 us | 25.8 us | <= 50 us | startup |
+| start-up, VREF within 1 % | 0 V to VDD in 10 us, with a 5 nA sink on vgn | 14.3 us | 23.4 us | 25.8 us | <= 50 us | startup |
 | start-up, bias within 5 % | same ramp | 12.9 us | 14.6 us | 11.2 us | <= 25 us | startup |
 | recovery after a dip to 1.0 V | 20 us dip, from the supply's return | 26.0 us | 18.8 us | 16.5 us | <= 50 us | startup |
 | op-amp loop phase margin | loop broken at vg | 61.7 deg | 65.9 deg | 58.1 deg | >= 50 deg | loop |
@@ -155,10 +158,10 @@ Extracted blocks, `signoff run signoff/keiro_vref.toml` (commit b477b82). The la
 
 Mismatch, 16 fixed-seed samples at tt unless named: VREF after the search 597.1 mV to 602.2 mV
 (`search`); box drift 20.1 ppm/C to 43.7 ppm/C (`tempco`); untrimmed VREF sigma/mean 1.03 % over
-30 samples (`untrimmed`); start-up at most 34.7 us over 16 samples at ss_cold and ff_hot; start-up
-release margin at least 25.1 mV over 16 samples at ss_cold (`release`, limit 4 mV; 200-sample runs
-in [review runs](review-runs.md)); comparator offset three sigma 1.00 mV; op-amp input offset sigma
-1.32 mV (stretch budget 0.8 mV, missed). Over 64 samples of the drawn op-amp alone the offset sigma
+30 samples (`untrimmed`); start-up with a 5 nA sink on vgn at most 34.7 us over 16 samples at
+ss_cold and ff_hot; start-up release margin at least 25.1 mV over 16 samples at ss_cold
+(`release`, limit 4 mV; 200-sample runs in [review runs](review-runs.md)); comparator offset
+three sigma 1.00 mV; op-amp input offset sigma 1.32 mV (stretch budget 0.8 mV, missed). Over 64 samples of the drawn op-amp alone the offset sigma
 is 1.049 mV (`signoff sim signoff/opamp.toml opamp --corner tt --samples 64`, extracted op-amp,
 [review runs](review-runs.md)), the figure the model's population uses.
 
@@ -293,8 +296,12 @@ macro's lower left corner.
 
 The LEF abstract, `build/layout/keiro_vref.lef`, is written by Magic with the GDS (`make macro`).
 It holds the macro's size as CLASS BLOCK, each pin on its own metal with its antenna gate and
-diffusion areas, and one obstruction per layer that covers the macro from the n-well to metal 5,
-so no routing may cross it. A kit antenna diode sits on each input net near the gates it feeds
-(TCTRIM0 to TCTRIM2 at the core, TEST_EN at the bias block and the comparator, and CLK, START,
-TEST_EN and OTRIM0 to OTRIM3 at the logic), and Magic's antenna check on the extracted macro passes
-with no violation in the layout rule.
+diffusion areas, and the obstructions. These cover the drawn area on the n-well and li1, the whole
+macro on metal 1 and metal 2, and the drawn extent of metal 3 and metal 4, which leaves strips open
+along the edges. Metal 5 is obstructed only over the logic. Apart from a short opening beside each
+pin, every drawn shape lies inside its layer's obstruction, so a router cannot short to the macro.
+It can still run metal 5 across the bandgap core, and metal 3 and metal 4 along the edges. To keep
+your routing off the macro, add a routing blockage over it on metal 3 to metal 5. A kit antenna
+diode sits on each input net near the gates it feeds (TCTRIM0 to TCTRIM2 at the core, TEST_EN at
+the bias block and the comparator, and CLK, START, TEST_EN and OTRIM0 to OTRIM3 at the logic), and
+Magic's antenna check on the extracted macro passes with no violation in the layout rule.
