@@ -161,8 +161,9 @@ Mismatch, 16 fixed-seed samples at tt unless named: VREF after the search 597.1 
 30 samples (`untrimmed`); start-up with a 5 nA sink on vgn at most 34.7 us over 16 samples at
 ss_cold and ff_hot; start-up release margin at least 25.1 mV over 16 samples at ss_cold
 (`release`, limit 4 mV; 200-sample runs in [review runs](review-runs.md)); comparator offset
-three sigma 1.00 mV; op-amp input offset sigma 1.32 mV (stretch budget 0.8 mV, missed). Over 64 samples of the drawn op-amp alone the offset sigma
-is 1.049 mV (`signoff sim signoff/opamp.toml opamp --corner tt --samples 64`, extracted op-amp,
+three sigma 1.00 mV; op-amp input offset sigma 1.32 mV (stretch budget 0.8 mV, missed). Over 64
+samples of the drawn op-amp alone the offset sigma is 1.049 mV
+(`signoff sim signoff/opamp.toml opamp --corner tt --samples 64`, extracted op-amp,
 [review runs](review-runs.md)), the figure the model's population uses.
 
 ## VREF against temperature
